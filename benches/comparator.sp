@@ -1,0 +1,104 @@
+cahlux comparator and SR latch, 1 mV overdrive about vth
+
+.param vth=0.75 od=1m big=0.3
+.csparam vddc={vdd}
+
+* SUPPLIES
+vavdd avdd_src 0 {vdd}
+ravdd avdd_src avdd 0.5
+vdvdd dvdd_src 0 {vdd}
+rdvdd dvdd_src dvdd 0.5
+vvss vss 0 0
+
+* CLOCK
+* Phase 1 is high from 50 ns to 150 ns of every 200 ns cycle.
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+rclk clk_src clk 50
+xmcn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp1 clkb clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn2 p1 clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp2 p1 clkb dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUTS
+* inp stands for the OTA output (closed-loop output resistance and its load),
+* inn for vth behind the bias block's decoupling. Each 1 mV cycle follows a
+* large overdrive of the other sign, and the inputs move at mid phase 2.
+vinp inp_src 0 pwl(
++ 0 {vth-big}
++ 199n {vth-big} 200n {vth+od} 399n {vth+od} 400n {vth+big}
++ 599n {vth+big} 600n {vth-od} 799n {vth-od} 800n {vth-big}
++ 999n {vth-big} 1000n {vth+od} 1199n {vth+od} 1200n {vth+big}
++ 1399n {vth+big} 1400n {vth-od} 1599n {vth-od} 1600n {vth-big}
++ 1799n {vth-big} 1800n {vth+od} 1999n {vth+od} 2000n {vth+big}
++ 2199n {vth+big} 2200n {vth-od})
+rinp inp_src inp 2k
+cinp inp vss 2p
+vvth inn_src 0 {vth}
+rinn inn_src inn 1k
+cinn inn vss 5p
+
+* DEVICE UNDER TEST
+xcomp avdd vss inp inn p1 outp outn comparator
+xlatch dvdd vss outn outp q qb bs srlatch
+
+* LOADS
+* Two inverters on q stand for the dacdrive gates, one on bs for the decimator.
+xmdn1 d1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp1 d1 q dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdn2 d2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp2 d2 q dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cbs bs vss 10f
+xmbn bsb bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.control
+set num_threads=1
+save v(p1) v(q) i(vavdd)
+tran 20p 2400n
+let half = vddc/2
+let worst = 0
+let failures = 0
+
+* RESOLVE TIME
+* Cycles 1, 5 and 9 carry +1 mV (q rises), cycles 3, 7 and 11 carry -1 mV
+* (q falls). The decision counts only if q stays put to the end of phase 1.
+let cycle = 1
+while cycle < 12
+  let start = cycle*200e-9
+  let finish = start + 148e-9
+  let edge = -1
+  let cross = -1
+  let back = -1
+  meas tran edge when v(p1)=$&half rise=1 td=$&start
+  if (cycle % 4) eq 1
+    meas tran cross when v(q)=$&half rise=1 td=$&start
+    meas tran back when v(q)=$&half fall=1 td=$&start
+  else
+    meas tran cross when v(q)=$&half fall=1 td=$&start
+    meas tran back when v(q)=$&half rise=1 td=$&start
+  end
+  let delay = cross - edge
+  if edge < start or cross < edge or cross > finish or (back > start and back < finish)
+    echo "cycle $&cycle: no valid decision"
+    let failures = failures + 1
+  else
+    echo "cycle $&cycle: $&delay s"
+    if delay > worst
+      let worst = delay
+    end
+  end
+  let cycle = cycle + 2
+end
+if failures > 0
+  let worst = 1e-6
+end
+let resolve = worst*1e9
+echo "resolve_ns = $&resolve"
+
+* SUPPLY CURRENT
+meas tran iavg avg i(vavdd) from=200n to=2400n
+let current = -iavg*1e6
+echo "comparator_avdd_ua = $&current"
+.endc
+
+.end

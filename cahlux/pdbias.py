@@ -1,0 +1,51 @@
+"""Photodiode bias at the end of each integrating phase, and the analog supply current."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cahlux.records import RecordError, counted_cycles, read_schedule, read_waveforms, sample
+
+SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles", "levels", "sample_lead")
+
+
+def measure(folder, bench):
+    folder = Path(folder)
+    schedule = read_schedule(folder / f"{bench}.schedule", SCHEDULE_KEYS)
+    supply = read_schedule(folder / f"{bench}.supply", ("iavdd",))["iavdd"]
+    time, waves = read_waveforms(folder / f"{bench}.dat", ["pd"])
+    lead = schedule["sample_lead"][0]
+    if len(supply) != len(schedule["levels"]):
+        raise RecordError(f"{len(supply)} supply currents for {len(schedule['levels'])} levels")
+
+    levels = []
+    for level, current in enumerate(schedule["levels"]):
+        edges = counted_cycles(schedule, level)
+        pd = sample(time, waves["pd"], edges - lead)
+        levels.append({"current": current, "pd_mean": pd.mean(),
+                       "deviation": np.abs(pd).max(), "supply": supply[level]})
+    return levels
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m cahlux.pdbias BENCH", file=sys.stderr)
+        return 2
+    try:
+        levels = measure(os.environ.get("SIGNOFF_DIR", "."), argv[1])
+    except RecordError as error:
+        print(f"pdbias: {error}", file=sys.stderr)
+        return 1
+
+    for lv in levels:
+        print(f"level {lv['current'] * 1e6:.2f} uA: pd mean {lv['pd_mean'] * 1e3:+.3f} mV, "
+              f"worst {lv['deviation'] * 1e3:.3f} mV, avdd {lv['supply'] * 1e3:.4f} mA")
+    print(f"deviation_mv = {1e3 * max(lv['deviation'] for lv in levels):.4f}")
+    print(f"iavdd_ma = {1e3 * max(lv['supply'] for lv in levels):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,101 @@
+"""Ones-density by residual charge, and the DC transfer fit of the modulator."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cahlux.records import RecordError, counted_cycles, read_schedule, read_waveforms, sample
+
+FULL_SCALE_INPUT = 5e-6  # the specification's input range, for % FS
+SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles",
+                 "levels", "step_v", "sample_lead", "threshold")
+
+
+def level_densities(time, out, bitstream, schedule):
+    """Residual-charge ones-density of every level, with the output at its decisions."""
+    period = schedule["period"][0]
+    lead = schedule["sample_lead"][0]
+    step = schedule["step_v"][0]
+    threshold = schedule["threshold"][0]
+    if step <= 0 or period <= 0:
+        raise RecordError("schedule has a non-positive period or packet step")
+
+    results = []
+    for level, current in enumerate(schedule["levels"]):
+        edges = counted_cycles(schedule, level)
+        decisions = sample(time, bitstream, edges + 0.75 * period) > threshold
+        before = sample(time, out, edges - lead)
+        after = sample(time, out, [edges[-1] + period - lead])[0]
+        ones = int(decisions.sum())
+        residual = (after - before[0]) / step
+        results.append({
+            "current": current,
+            "ones": ones,
+            "residual": residual,
+            "density": (ones + residual) / len(edges),
+            "out_min": before.min(),
+            "out_max": before.max(),
+        })
+    return results
+
+
+def fit_transfer(currents, densities):
+    """Best-fit line of density against current, and the figures taken from it."""
+    currents = np.asarray(currents, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if len(currents) < 3 or len(currents) != len(densities):
+        raise ValueError("need at least three levels, one density each")
+    slope, intercept = np.polyfit(currents, densities, 1)
+    if slope <= 0:
+        raise ValueError("ones-density does not rise with current")
+
+    deviation = (densities - (slope * currents + intercept)) / slope
+    worst = int(np.argmax(np.abs(deviation)))
+    return {
+        "slope": slope,
+        "intercept": intercept,
+        "deviation": deviation,
+        "worst_level": worst,
+        "inl_pct": 100 * abs(deviation[worst]) / FULL_SCALE_INPUT,
+        "full_scale_ua": 1e6 / slope,
+        "range_ua": 1e6 * (1 - intercept) / slope,
+        "zero_density": intercept,
+    }
+
+
+def measure(folder, bench):
+    folder = Path(folder)
+    schedule = read_schedule(folder / f"{bench}.schedule", SCHEDULE_KEYS)
+    time, waves = read_waveforms(folder / f"{bench}.dat", ["out", "bs"])
+    levels = level_densities(time, waves["out"], waves["bs"], schedule)
+    fit = fit_transfer([lv["current"] for lv in levels], [lv["density"] for lv in levels])
+    return levels, fit
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m cahlux.residual BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        levels, fit = measure(folder, argv[1])
+    except (RecordError, ValueError) as error:
+        print(f"residual: {error}", file=sys.stderr)
+        return 1
+
+    for lv in levels:
+        print(f"level {lv['current'] * 1e6:.2f} uA: ones {lv['ones']}, residual {lv['residual']:+.3f}, "
+              f"density {lv['density']:.5f}")
+    print(f"inl_pct = {fit['inl_pct']:.4f}")
+    print(f"full_scale_ua = {fit['full_scale_ua']:.4f}")
+    print(f"range_ua = {fit['range_ua']:.4f}")
+    print(f"zero_density = {fit['zero_density']:.5f}")
+    print(f"out_min_v = {min(lv['out_min'] for lv in levels):.4f}")
+    print(f"out_max_v = {max(lv['out_max'] for lv in levels):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from cahlux import pdbias
+from cahlux.records import RecordError
+
+PERIOD = 200e-9
+GRID = 5e-9
+FIRST_EDGE = 10e-9
+
+
+def write_bench(folder, pd_ends, supplies, settle=4, count=20):
+    """pd sits at pd_ends[level] before every clock edge and kicks to 50 mV mid-cycle."""
+    levels = len(pd_ends)
+    cycles = levels * (settle + count) + 1
+    time = np.arange(0, FIRST_EDGE + cycles * PERIOD, GRID)
+    cycle = np.clip(((time - FIRST_EDGE) // PERIOD).astype(int), 0, cycles - 1)
+    level = np.minimum(cycle // (settle + count), levels - 1)
+    phase = (time - FIRST_EDGE) % PERIOD
+    pd = np.where(np.abs(phase - PERIOD / 2) < 20e-9, 0.05, np.array(pd_ends)[level])
+    with open(folder / "pd_bias.dat", "w") as handle:
+        handle.write(" time            pd\n")
+        for row in zip(time, pd):
+            handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
+    (folder / "pd_bias.supply").write_text("iavdd " + " ".join(f"{x:.6e}" for x in supplies) + "\n")
+    (folder / "pd_bias.schedule").write_text(
+        f"period {PERIOD}\nfirst_edge {FIRST_EDGE}\nsettle_cycles {settle}\ncount_cycles {count}\n"
+        f"levels " + " ".join(f"{k}e-6" for k in range(levels)) + "\nsample_lead 5e-9\n")
+
+
+@pytest.mark.parametrize("pd_ends, supplies", [((-0.003, -0.007), (0.4e-3, 0.5e-3)),
+                                               ((-0.007, -0.003), (0.5e-3, 0.4e-3))])
+def test_worst_level_in_both_orders(tmp_path, capsys, monkeypatch, pd_ends, supplies):
+    write_bench(tmp_path, pd_ends, supplies)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pdbias.main(["pdbias", "pd_bias"]) == 0
+    printed = capsys.readouterr().out
+    assert "deviation_mv = 7.0000" in printed
+    assert "iavdd_ma = 0.50000" in printed
+
+
+def test_sign_of_the_bias_is_kept(tmp_path):
+    write_bench(tmp_path, (0.004, -0.002), (0.3e-3, 0.3e-3))
+    levels = pdbias.measure(tmp_path, "pd_bias")
+    assert levels[0]["pd_mean"] == pytest.approx(0.004)
+    assert levels[1]["pd_mean"] == pytest.approx(-0.002)
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pdbias.main(["pdbias", "pd_bias"]) == 1
+
+
+def test_truncated_record_fails(tmp_path):
+    write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3))
+    record = tmp_path / "pd_bias.dat"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:-300]) + "\n")
+    with pytest.raises(RecordError):
+        pdbias.measure(tmp_path, "pd_bias")
+
+
+def test_wrong_columns_fail(tmp_path):
+    write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3))
+    record = tmp_path / "pd_bias.dat"
+    record.write_text(record.read_text().replace(" pd", " out", 1))
+    with pytest.raises(RecordError):
+        pdbias.measure(tmp_path, "pd_bias")
+
+
+def test_supply_current_for_each_level(tmp_path):
+    write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3))
+    (tmp_path / "pd_bias.supply").write_text("iavdd 4e-4\n")
+    with pytest.raises(RecordError):
+        pdbias.measure(tmp_path, "pd_bias")

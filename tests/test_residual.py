@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from cahlux import residual
+from cahlux.records import RecordError
+from synthetic import modulator_record, write_record
+
+LEVELS = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6]
+
+
+@pytest.fixture
+def ideal(tmp_path):
+    time, out, bits = modulator_record(LEVELS, full_scale=6e-6)
+    write_record(tmp_path, "modulator_dc", time, out, bits, LEVELS)
+    return tmp_path
+
+
+def test_ideal_loop_gives_its_full_scale(ideal):
+    levels, fit = residual.measure(ideal, "modulator_dc")
+    assert fit["full_scale_ua"] == pytest.approx(6.0, rel=2e-3)
+    assert fit["range_ua"] == pytest.approx(6.0, rel=2e-3)
+    assert fit["inl_pct"] < 0.05
+    for level in levels:
+        assert level["density"] == pytest.approx(level["current"] / 6e-6, abs=1e-3)
+
+
+def test_residual_charge_is_counted_with_its_sign(tmp_path):
+    # at 6.3 uA full scale no level is a whole number of ones in 120 cycles
+    time, out, bits = modulator_record(LEVELS, full_scale=6.3e-6)
+    write_record(tmp_path, "modulator_dc", time, out, bits, LEVELS)
+    levels, _ = residual.measure(tmp_path, "modulator_dc")
+    fractional = [lv for lv in levels if abs(lv["residual"]) > 0.1]
+    assert len(fractional) >= 3
+    for lv in fractional:
+        assert lv["ones"] + lv["residual"] == pytest.approx(120 * lv["current"] / 6.3e-6, abs=0.02)
+
+
+def test_other_full_scale_is_not_a_factor_off(tmp_path):
+    time, out, bits = modulator_record(LEVELS, full_scale=5.22e-6)
+    write_record(tmp_path, "modulator_dc", time, out, bits, LEVELS)
+    _, fit = residual.measure(tmp_path, "modulator_dc")
+    assert fit["full_scale_ua"] == pytest.approx(5.22, rel=2e-3)
+
+
+def test_planted_deviation_is_found(tmp_path):
+    time, out, bits = modulator_record(LEVELS, full_scale=6e-6, extra={2: 0.1e-6})
+    write_record(tmp_path, "modulator_dc", time, out, bits, LEVELS)
+    _, fit = residual.measure(tmp_path, "modulator_dc")
+    # 0.1 uA at the middle level of five: 0.8 of it stays off the best-fit line
+    assert fit["worst_level"] == 2
+    assert fit["inl_pct"] == pytest.approx(100 * 0.08e-6 / 5e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("deviations, worst", [([0, 0.01, 0, -0.02, 0], 3), ([0, -0.02, 0, 0.01, 0], 1)])
+def test_worst_deviation_in_both_orders(deviations, worst):
+    currents = np.array(LEVELS)
+    densities = currents / 6e-6 + np.array(deviations)
+    fit = residual.fit_transfer(currents, densities)
+    assert fit["worst_level"] == worst
+
+
+def test_falling_density_is_refused():
+    with pytest.raises(ValueError):
+        residual.fit_transfer(LEVELS, [0.9, 0.7, 0.5, 0.3, 0.1])
+
+
+def test_missing_record_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residual.main(["residual", "modulator_dc"]) == 1
+    assert "no such" in capsys.readouterr().err
+
+
+def test_truncated_record_fails(ideal):
+    record = ideal / "modulator_dc.dat"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(RecordError):
+        residual.measure(ideal, "modulator_dc")
+
+
+def test_garbled_record_fails(ideal):
+    record = ideal / "modulator_dc.dat"
+    lines = record.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        residual.measure(ideal, "modulator_dc")
+
+
+def test_schedule_without_levels_fails(ideal):
+    schedule = ideal / "modulator_dc.schedule"
+    schedule.write_text("\n".join(l for l in schedule.read_text().splitlines() if not l.startswith("levels")))
+    with pytest.raises(RecordError):
+        residual.measure(ideal, "modulator_dc")
+
+
+def test_main_prints_the_figures(ideal, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ideal))
+    assert residual.main(["residual", "modulator_dc"]) == 0
+    printed = capsys.readouterr().out
+    for name in ("inl_pct", "full_scale_ua", "range_ua", "out_min_v", "out_max_v"):
+        assert f"{name} = " in printed
