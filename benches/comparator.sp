@@ -11,18 +11,18 @@ rdvdd dvdd_src dvdd 0.5
 vvss vss 0 0
 
 * CLOCK
-* Phase 1 is high from 50 ns to 150 ns of every 200 ns cycle.
+* clk is high from 50 ns to 150 ns of every 200 ns cycle, and p1 follows it.
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
 rclk clk_src clk 50
-xmcn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcp1 clkb clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn2 p1 clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcp2 p1 clkb dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclock dvdd vss clk p1 p1b p2 p2b p1e p2e clockgen
+cp1 p1 vss 50f
+cp2 p2 vss 50f
 
 * INPUTS
 * inp stands for the OTA output (closed-loop output resistance and its load),
 * inn for vth behind the bias block's decoupling. Each 1 mV cycle follows a
-* large overdrive of the other sign, and the inputs move at mid phase 2.
+* large overdrive of the other sign, and the inputs move at mid phase 2. The
+* last cycle flips q back so that every crossing searched for exists.
 vinp inp_src 0 pwl(
 + 0 {vth-big}
 + 199n {vth-big} 200n {vth+od} 399n {vth+od} 400n {vth+big}
@@ -30,7 +30,7 @@ vinp inp_src 0 pwl(
 + 999n {vth-big} 1000n {vth+od} 1199n {vth+od} 1200n {vth+big}
 + 1399n {vth+big} 1400n {vth-od} 1599n {vth-od} 1600n {vth-big}
 + 1799n {vth-big} 1800n {vth+od} 1999n {vth+od} 2000n {vth+big}
-+ 2199n {vth+big} 2200n {vth-od})
++ 2199n {vth+big} 2200n {vth-od} 2399n {vth-od} 2400n {vth+big})
 rinp inp_src inp 2k
 cinp inp vss 2p
 vvth inn_src 0 {vth}
@@ -42,11 +42,9 @@ xcomp avdd vss inp inn p1 outp outn comparator
 xlatch dvdd vss outn outp q qb bs srlatch
 
 * LOADS
-* Two inverters on q stand for the dacdrive gates, one on bs for the decimator.
-xmdn1 d1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdp1 d1 q dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdn2 d2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdp2 d2 q dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* dacdrive takes q as d. The capacitors on p1 and p2 stand for the DAC switch
+* gates (estimate), and bs drives 10 fF and an inverter like the decimator input.
+xdrive dvdd vss p1 p2 q ah ahb al alb dacdrive
 cbs bs vss 10f
 xmbn bsb bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -54,7 +52,7 @@ xmbp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 .control
 set num_threads=1
 save v(p1) v(q) i(vavdd)
-tran 20p 2400n
+tran 20p 2600n
 let half = vddc/2
 let worst = 0
 let failures = 0
@@ -96,7 +94,7 @@ let resolve = worst*1e9
 echo "resolve_ns = $&resolve"
 
 * SUPPLY CURRENT
-meas tran iavg avg i(vavdd) from=200n to=2400n
+meas tran iavg avg i(vavdd) from=200n to=2600n
 let current = -iavg*1e6
 echo "comparator_avdd_ua = $&current"
 .endc

@@ -1,0 +1,55 @@
+noise: photocurrent-referred noise of the integrator in its integrating phase, plus the DAC's sampled kT/C
+
+* SUPPLIES AND MASTER CURRENT
+VAVDD avdd_source 0 {vdd}
+RAVDD avdd_source avdd 0.5
+VVREF vref_source 0 {vref}
+RVREF vref_source vref 50
+IIB avdd ibias {ibias}
+RIB avdd ibias 10meg
+CIB avdd ibias 1p
+
+* PHASES HELD IN THE INTEGRATING PHASE AFTER A ZERO
+VP1E p1e 0 0
+VP1 p1 0 0
+VP1B p1b 0 {vdd}
+VP2E p2e 0 {vdd}
+VP2 p2 0 {vdd}
+VP2B p2b 0 0
+VAH ah 0 0
+VAHB ahb 0 {vdd}
+VAL al 0 {vdd}
+VALB alb 0 0
+
+* PHOTODIODE
+IPD pd 0 dc 0 ac 0
+CPD pd 0 2p
+
+XBIAS avdd 0 ibias vbp vbpc vbn vbnc vth bias
+XINT avdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+XCMPLOAD avdd 0 out vth p1 outp outn comparator
+
+* DC SERVO
+* The summing node holds only capacitors at DC. A very large inductor with a
+* level shift parks the output at vth and is open across the band.
+VSHIFT out servo dc 0.75
+LSERVO servo pd 1e12
+
+.control
+set num_threads=1
+noise v(out) IPD dec 20 10 19.53k
+setplot noise2
+let ota_na = inoise_total * 1e9
+
+* DAC SAMPLED KT/C
+* Each cycle samples Cdac twice (grounded in phase 1, onto the summing node in
+* phase 2), a white charge sequence at 5 MHz, of which 19.53 kHz is in band.
+* It is taken at 85 C at every corner.
+let ktc_charge = sqrt(2 * 1.380649e-23 * 358.15 * 1.2e-12)
+let ktc_na = ktc_charge * sqrt(2 * 19.53e3 * 5e6) * 1e9
+let total = sqrt(ota_na^2 + ktc_na^2)
+echo "ota_na = $&ota_na"
+echo "ktc_na = $&ktc_na"
+echo "inband_na = $&total"
+.endc
+.end

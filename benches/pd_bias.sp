@@ -1,0 +1,45 @@
+pd_bias: photodiode node at the end of each integrating phase, and the analog supply current
+.include ../cells/cahlux.spice
+.include whole_circuit.inc
+
+* SUPPLIES
+VAVDD avdd_source 0 {vdd}
+RAVDD avdd_source avdd 0.5
+VDVDD dvdd_source 0 {vdd}
+RDVDD dvdd_source dvdd 0.5
+
+* PHOTOCURRENT
+* Dark for 130 cycles, then 5 uA for 130 cycles: 10 to settle, 120 counted each.
+IPD pd 0 pwl(0 0 26010n 0 26011n 5u)
+
+.ic v(xdut.out)=0.75 v(pd)=0
+
+.control
+set num_threads=1
+save pd vavdd#branch
+tran 5n 52.21u
+
+* SUPPLY CURRENT
+* Averaged over the counted cycles from the full-resolution record.
+meas tran idark avg vavdd#branch from=2010n to=26010n
+meas tran ilight avg vavdd#branch from=28010n to=52010n
+let supply_dark = -idark
+let supply_light = -ilight
+echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
+
+* SCHEDULE
+echo "period 2e-07" > pd_bias.schedule
+echo "first_edge 1e-08" >> pd_bias.schedule
+echo "settle_cycles 10" >> pd_bias.schedule
+echo "count_cycles 120" >> pd_bias.schedule
+echo "levels 0 5e-6" >> pd_bias.schedule
+echo "sample_lead 5e-9" >> pd_bias.schedule
+
+* RECORD
+linearize pd
+let pd = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata pd_bias.dat pd
+.endc
+.end

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, and each worked concrete cases through it: headroom,
+range, stability and start-up at the worst corner, the switch sequence, the
+budgets and the CPU time of the longest run. A second reading of the plan
+added three cases. The plan was fixed before design work started, and each
+finding below names the run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Plate A of Cdac falls about 1 ns after p2 while plate B floats until p1e
+       rises, so plate B is kicked to about -0.96 V, its switch junctions
+       forward-bias and 19 to 26% of the packet is lost. Cped has the same race
+       at the start of phase 2.
+     - serious
+     - Early phases p1e and p2e lead at both edges and switch plate B. Plate A
+       moves only on p1 and p2, with ``ah = p2 and d`` and
+       ``al = p1 or (p2 and not d)``. Cped follows the same rule.
+     - ``dac_settle`` prints the lowest plate-B voltage; ``conversion_gain_tt``
+   * - With ``pd`` split from ``inn`` the loop-gain bench has no DC operating
+       point, so the OTA is measured at a rail or in triode. The split also
+       drops the OTA input capacitance from the summing node.
+     - serious
+     - Two-injection loop gain at the OTA gate with every load in place and a
+       bench-only DC servo (inductor and level shift). Figures are the worst
+       of three output levels.
+     - ``ota_loop`` at every corner
+   * - The output window ignored the phase-1 ramp and the packet kick. At slow
+       the OTA slews 0.62 V, so 80 uA of tail and a 9 ns time constant miss
+       80 ns.
+     - serious
+     - vth 0.75 V, window 0.42 to 1.18 V with gain, 100 uA tail, time constant
+       at most 7 ns. ``dac_settle`` starts from vth + 1.5 r with the kick.
+     - ``dac_settle``, ``ota_loop``; output extremes printed by ``modulator_dc``
+   * - A 0.13 V floor on the folding nodes leaves the NMOS sinks in their
+       linear region at ff and 85 C and costs 6 to 12 dB of gain.
+     - serious
+     - Folding nodes at least 0.23 V at fast and hot. The input pair gets its
+       own n-well tied to the tail so the tail fits 1.62 V at slow and cold.
+     - ``ota_loop`` at every corner prints the folding nodes; crossing run at
+       ff, 85 C and 1.62 V
+   * - The SNDR budget came from the linear model. A bit-true modulator gives
+       59.4 to 60.1 dB at the high-cap packet scale, 1.4 dB above the limit.
+     - serious
+     - Budget from bit-true runs, the smallest Cdac that keeps the range row,
+       and a full-scale trim in the DAC if the model misses.
+     - ``sndr`` row of the model (not built yet, listed in ``signoff/pending``)
+   * - A whole-circuit cycle costs 700 to 1000 time points, not 200 to 400.
+     - serious
+     - Rebase the CPU budget on the first typical run, run corners side by
+       side, split ``modulator_dc`` if one corner takes over 10 minutes.
+     - CI wall time printed by ``.ci/run``
+   * - A 10 um MIM unit is 206 fF with its perimeter term, which puts the
+       typical full scale at the edge of its 3% row.
+     - minor
+     - 9.85 um units. Cped is sized from the measured injection.
+     - ``conversion_gain_tt``, ``input_range``
+   * - The pedestal is 90 nA, not 75 nA, and the OTA moves about 1.24 pC at the
+       start of phase 2, not a 0.3 V step.
+     - minor
+     - Budget table corrected.
+     - ``dac_settle``
+   * - From an empty integrator the pedestal needs about 170 cycles to reach
+       vth, and each stray packet during the supply ramp adds about 67 cycles.
+       A 500-cycle bench could not see a start-up between 91 and 100 us.
+     - minor
+     - ``power_up`` runs 650 cycles and prints the packets fired during the
+       ramp.
+     - ``power_up`` at every corner
