@@ -16,7 +16,7 @@ IPD pd 0 pwl(0 0 26010n 0 26011n 5u)
 
 .control
 set num_threads=1
-save pd vavdd#branch
+save pd bs vavdd#branch
 tran 5n 52.21u
 
 * SUPPLY CURRENT
@@ -34,12 +34,14 @@ echo "settle_cycles 10" >> pd_bias.schedule
 echo "count_cycles 120" >> pd_bias.schedule
 echo "levels 0 5e-6" >> pd_bias.schedule
 echo "sample_lead 5e-9" >> pd_bias.schedule
+echo "threshold 0.8" >> pd_bias.schedule
 
 * RECORD
-linearize pd
+linearize pd bs
 let pd = v(pd)
+let bs = v(bs)
 set wr_singlescale
 set wr_vecnames
-wrdata pd_bias.dat pd
+wrdata pd_bias.dat pd bs
 .endc
 .end

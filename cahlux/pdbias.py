@@ -8,15 +8,16 @@ import numpy as np
 
 from cahlux.records import RecordError, counted_cycles, read_schedule, read_waveforms, sample
 
-SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles", "levels", "sample_lead")
+SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles", "levels", "sample_lead", "threshold")
 
 
 def measure(folder, bench):
     folder = Path(folder)
     schedule = read_schedule(folder / f"{bench}.schedule", SCHEDULE_KEYS)
     supply = read_schedule(folder / f"{bench}.supply", ("iavdd",))["iavdd"]
-    time, waves = read_waveforms(folder / f"{bench}.dat", ["pd"])
+    time, waves = read_waveforms(folder / f"{bench}.dat", ["pd", "bs"])
     lead = schedule["sample_lead"][0]
+    period = schedule["period"][0]
     if len(supply) != len(schedule["levels"]):
         raise RecordError(f"{len(supply)} supply currents for {len(schedule['levels'])} levels")
 
@@ -24,8 +25,9 @@ def measure(folder, bench):
     for level, current in enumerate(schedule["levels"]):
         edges = counted_cycles(schedule, level)
         pd = sample(time, waves["pd"], edges - lead)
-        levels.append({"current": current, "pd_mean": pd.mean(),
-                       "deviation": np.abs(pd).max(), "supply": supply[level]})
+        ones = sample(time, waves["bs"], edges + 0.75 * period) > schedule["threshold"][0]
+        levels.append({"current": current, "pd_mean": pd.mean(), "deviation": np.abs(pd).max(),
+                       "supply": supply[level], "ones": ones.mean()})
     return levels
 
 
@@ -41,9 +43,13 @@ def main(argv):
 
     for lv in levels:
         print(f"level {lv['current'] * 1e6:.2f} uA: pd mean {lv['pd_mean'] * 1e3:+.3f} mV, "
-              f"worst {lv['deviation'] * 1e3:.3f} mV, avdd {lv['supply'] * 1e3:.4f} mA")
+              f"worst {lv['deviation'] * 1e3:.3f} mV, avdd {lv['supply'] * 1e3:.4f} mA, "
+              f"ones {100 * lv['ones']:.2f}%")
     print(f"deviation_mv = {1e3 * max(lv['deviation'] for lv in levels):.4f}")
     print(f"iavdd_ma = {1e3 * max(lv['supply'] for lv in levels):.5f}")
+    # the pedestal must keep the loop firing in the dark, against the summing-node offset
+    dark = min(levels, key=lambda lv: lv["current"])
+    print(f"dark_ones_pct = {100 * dark['ones']:.4f}")
     return 0
 
 

@@ -78,3 +78,48 @@ First review
      - ``power_up`` runs 650 cycles and prints the packets fired during the
        ramp.
      - ``power_up`` at every corner
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Plate B is grounded in phase 1 and joins the summing node in phase 2,
+       so a summing-node offset V adds Cdac x fclk x V (6 nA per mV). A
+       pedestal sized for switch injection alone can be cancelled by the OTA
+       offset, and the integrator then parks at a rail in the dark while every
+       locked row passes.
+     - serious
+     - Cped (12 fF, sharing the plate-B switches of Cdac) is sized for the
+       measured injection plus a 5 mV offset. Its 60 nA at tt covers about
+       9 mV. The range at the low-cap corner stays at 5.24 uA, so larger Cdac
+       units were not needed.
+     - project rows ``dark_regulation`` (five mismatch samples at typical) and
+       ``dark_regulation_corners``, both on the dark ones-density of
+       ``pd_bias``; ``power_up`` at every corner
+   * - The -3 dBFS tone's crest can dwell near two thirds of full scale for a
+       MIM value between the typical and slow corners, where the third
+       harmonic of the quantisation error falls in band and SNDR drops to
+       about 56 dB. The three corners step over a dip 0.4% wide.
+     - serious
+     - The model must report SNDR as the lowest over a fine sweep of full scale
+       between the capacitor corners, and the DAC full-scale trim must have
+       enough range to move a part off the dip.
+     - not built yet: the model and the trim are listed in
+       ``signoff/pending``
+   * - The gain bench held its lowest point at a fixed 0.42 V while vth has
+       no tolerance budget. A supply divider would give 0.675 V at 1.62 V, and
+       the loop's output would then reach below the measured range.
+     - serious
+     - ``ota_loop`` reads vth from the bias block at each corner and measures
+       at vth - 0.30 V, vth and vth + 0.435 V. vth comes from a low-Vt diode
+       fed by the master current and spans 0.719 to 0.782 V over the corners
+       and crossings, with no supply or poly-resistor term.
+     - ``ota_loop`` at every corner; crossing run at ff, 85 C and 1.62 V
+       (66.6 dB at the low end)

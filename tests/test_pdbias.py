@@ -9,8 +9,11 @@ GRID = 5e-9
 FIRST_EDGE = 10e-9
 
 
-def write_bench(folder, pd_ends, supplies, settle=4, count=20):
-    """pd sits at pd_ends[level] before every clock edge and kicks to 50 mV mid-cycle."""
+def write_bench(folder, pd_ends, supplies, settle=4, count=20, fire_every=(5, 2)):
+    """pd sits at pd_ends[level] before every clock edge and kicks to 50 mV mid-cycle.
+
+    Level k fires a packet in every fire_every[k]-th cycle.
+    """
     levels = len(pd_ends)
     cycles = levels * (settle + count) + 1
     time = np.arange(0, FIRST_EDGE + cycles * PERIOD, GRID)
@@ -18,14 +21,15 @@ def write_bench(folder, pd_ends, supplies, settle=4, count=20):
     level = np.minimum(cycle // (settle + count), levels - 1)
     phase = (time - FIRST_EDGE) % PERIOD
     pd = np.where(np.abs(phase - PERIOD / 2) < 20e-9, 0.05, np.array(pd_ends)[level])
+    bits = 1.8 * (cycle % np.array(fire_every)[level] == 0)
     with open(folder / "pd_bias.dat", "w") as handle:
-        handle.write(" time            pd\n")
-        for row in zip(time, pd):
+        handle.write(" time            pd              bs\n")
+        for row in zip(time, pd, bits):
             handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
     (folder / "pd_bias.supply").write_text("iavdd " + " ".join(f"{x:.6e}" for x in supplies) + "\n")
     (folder / "pd_bias.schedule").write_text(
         f"period {PERIOD}\nfirst_edge {FIRST_EDGE}\nsettle_cycles {settle}\ncount_cycles {count}\n"
-        f"levels " + " ".join(f"{k}e-6" for k in range(levels)) + "\nsample_lead 5e-9\n")
+        f"levels " + " ".join(f"{k}e-6" for k in range(levels)) + "\nsample_lead 5e-9\nthreshold 0.8\n")
 
 
 @pytest.mark.parametrize("pd_ends, supplies", [((-0.003, -0.007), (0.4e-3, 0.5e-3)),
@@ -73,3 +77,18 @@ def test_supply_current_for_each_level(tmp_path):
     (tmp_path / "pd_bias.supply").write_text("iavdd 4e-4\n")
     with pytest.raises(RecordError):
         pdbias.measure(tmp_path, "pd_bias")
+
+
+def test_dark_ones_density_is_the_lowest_level(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3), fire_every=(5, 2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pdbias.main(["pdbias", "pd_bias"]) == 0
+    assert "dark_ones_pct = 20.0000" in capsys.readouterr().out
+
+
+def test_parked_loop_reads_zero_ones(tmp_path):
+    write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3), fire_every=(10**6, 2))
+    levels = pdbias.measure(tmp_path, "pd_bias")
+    # cycle 0 precedes the counted window, so a parked loop counts nothing
+    assert levels[0]["ones"] == 0
+    assert levels[1]["ones"] == pytest.approx(0.5)

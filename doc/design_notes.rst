@@ -1,0 +1,72 @@
+Design notes
+============
+
+Failures met while the first transistor-level cut was brought up, each with its
+cause and the fix that went in. Figures are from the schematic.
+
+OTA and bias
+------------
+
+- **Gain short at the low output end.** The first OTA (sinks 40/1, NMOS cascodes
+  30/0.5, 40 uA branches) gave 62.8 dB at tt and 54.8 dB at fast in
+  ``ota_loop``. The NMOS cascode had only 0.15 V across it and the sinks were
+  close to their linear region. We moved to wide, long devices at low density
+  (sinks 160/1, cascodes 120/1), raised the folding nodes to 0.24 V at ff and
+  85 C and cut the branch current from 40 to 30 uA. Gain rose by about 12 dB.
+- **Gain short at the top end at ff, 85 C and 1.62 V** (65.1 dB). The PMOS
+  cascode bias diode (1.5/1) left 0.32 V on the PMOS sources and only 0.135 V
+  on the cascodes. The diode became 2.5/1 and the PMOS cascodes 120/1, which
+  gave 72.7 dB.
+- **Longer sinks cost phase margin.** Sinks of 240/1.5 lost 9 degrees and
+  7 MHz through the mirror pole. We kept 160/1 and narrowed the NMOS cascodes
+  instead, which raised the sampling-phase margin at slow from 53.8 to 57.0
+  degrees.
+- **vth too high at slow.** A 1/1 low-Vt diode gave 0.775 V at tt and 0.809 V
+  at slow, which squeezed the top of the output range. A 1.9/2 diode spreads
+  less and holds vth within 0.03 V of 0.75 V.
+- **Loop-gain values lost between analyses.** ngspice drops vectors when an
+  ``ac`` run opens a new plot, so ``ota_loop`` keeps its running worst values
+  in control variables. Every measure starts from a failing value, and the
+  measures that a loop without a crossover cannot find are listed as
+  ``may_fail``.
+
+DAC, DAC driver and clock generator
+-----------------------------------
+
+- **Plate A short of vref at slow.** With a standard PMOS in the vref gate,
+  plate A reached only 0.94 V after 80 ns. Near 1 V the NMOS is off and the
+  PMOS has 1.0 V of drive against a threshold of about 1.1 V with body effect.
+  The vref gate now uses a 40/0.35 low-Vt PMOS beside a 10 um NMOS.
+- **Plate B kicked to -250 mV after each one.** A 4 um plate-A ground switch
+  pulled plate A down faster than the plate-B ground switch could hold plate B.
+  The plate-A ground switch is now 0.42 um (2 kohm, 2.3 ns with Cdac), and plate
+  B stays above -66 mV in ``dac_settle`` at every corner.
+- **Packet charge read wrongly.** Integrating the current of an ideal 0 V
+  source rang under the trapezoidal rule, and under Gear it read the packet
+  1.3% low. The development bench now holds the summing node with an ideal
+  amplifier and a 4 pF capacitor and reads charge from its output voltage.
+- **Non-overlap gap too short at fast.** The first clock generator gave 1.66 ns
+  at fast, with p1e rising 0.12 ns after p2 fell. Two loaded stages in the
+  early path and heavier MOS loads in the lead chain give 2.29 ns at fast and
+  2.15 ns at ff, -40 C and 1.98 V.
+
+Comparator and latch
+--------------------
+
+- **Kickback offset ate the overdrive.** With a 4 um input pair, inp dropped
+  1.0 mV and inn 0.4 mV during evaluation at slow, because the two inputs see
+  unequal source impedances. The resulting 0.3 to 0.5 mV offset made a 0.3 mV
+  overdrive decide wrongly. The pair was halved to 2 um, which brought the
+  offset to 0.2 to 0.3 mV and slowed the slow-corner decision from 1.4 to
+  2.4 ns.
+- **Comparator bench voided by a failed measure.** The check for an opposite
+  crossing of q found nothing in the last 1 mV cycle. A final large-overdrive
+  cycle now gives every searched crossing.
+
+Whole circuit
+-------------
+
+- **Integrator started off its operating point.** With only the output set by
+  ``.ic``, the summing node floats in the operating point and started at
+  -61 mV, so the output jumped by 0.12 V once the loop closed. The benches now
+  set the summing node to 0 V as well.
