@@ -20,3 +20,15 @@ convert: $(VENV)/stamp
 
 tables: $(VENV)/stamp
 	$(VPY) tools/gmid_tables.py --out tables
+
+# block and whole-circuit benches at the crossings of the supply, temperature
+# and passive ranges, once outside CI, seven runs side by side
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := ota_loop dac_settle comparator modulator_dc power_up
+
+.PHONY: crossings
+crossings: $(VENV)/stamp
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 7 -n 2 sh -c \
+	  'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^$$0 " build/crossings/$$0_$$1.log'

@@ -1,12 +1,11 @@
 """Photodiode bias at the end of each integrating phase, and the analog supply current."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, counted_cycles, read_schedule, read_waveforms, sample
+from cahlux.records import RecordError, bench_main, counted_cycles, read_schedule, read_waveforms, sample
 
 SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles", "levels", "sample_lead", "threshold")
 
@@ -31,16 +30,7 @@ def measure(folder, bench):
     return levels
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m cahlux.pdbias BENCH", file=sys.stderr)
-        return 2
-    try:
-        levels = measure(os.environ.get("SIGNOFF_DIR", "."), argv[1])
-    except RecordError as error:
-        print(f"pdbias: {error}", file=sys.stderr)
-        return 1
-
+def report(levels):
     for lv in levels:
         print(f"level {lv['current'] * 1e6:.2f} uA: pd mean {lv['pd_mean'] * 1e3:+.3f} mV, "
               f"worst {lv['deviation'] * 1e3:.3f} mV, avdd {lv['supply'] * 1e3:.4f} mA, "
@@ -50,7 +40,10 @@ def main(argv):
     # the pedestal must keep the loop firing in the dark, against the summing-node offset
     dark = min(levels, key=lambda lv: lv["current"])
     print(f"dark_ones_pct = {100 * dark['ones']:.4f}")
-    return 0
+
+
+def main(argv):
+    return bench_main(argv, "pdbias", measure, report)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Readers for the records that the cahlux benches write."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -81,3 +83,17 @@ def counted_cycles(schedule, level):
     start = level * (settle + count) + settle
     cycles = np.arange(start, start + count)
     return schedule["first_edge"][0] + cycles * schedule["period"][0]
+
+
+def bench_main(argv, program, measure, report):
+    """Entry point of a bench's post step: measure the run folder, print the figures."""
+    if len(argv) != 2:
+        print(f"usage: python3 -m cahlux.{program} BENCH", file=sys.stderr)
+        return 2
+    try:
+        result = measure(os.environ.get("SIGNOFF_DIR", "."), argv[1])
+    except (RecordError, ValueError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0

@@ -1,12 +1,11 @@
 """Ones-density by residual charge, and the DC transfer fit of the modulator."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, counted_cycles, read_schedule, read_waveforms, sample
+from cahlux.records import RecordError, bench_main, counted_cycles, read_schedule, read_waveforms, sample
 
 FULL_SCALE_INPUT = 5e-6  # the specification's input range, for % FS
 SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles",
@@ -74,17 +73,8 @@ def measure(folder, bench):
     return levels, fit
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m cahlux.residual BENCH", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        levels, fit = measure(folder, argv[1])
-    except (RecordError, ValueError) as error:
-        print(f"residual: {error}", file=sys.stderr)
-        return 1
-
+def report(result):
+    levels, fit = result
     for lv in levels:
         print(f"level {lv['current'] * 1e6:.2f} uA: ones {lv['ones']}, residual {lv['residual']:+.3f}, "
               f"density {lv['density']:.5f}")
@@ -94,7 +84,10 @@ def main(argv):
     print(f"zero_density = {fit['zero_density']:.5f}")
     print(f"out_min_v = {min(lv['out_min'] for lv in levels):.4f}")
     print(f"out_max_v = {max(lv['out_max'] for lv in levels):.4f}")
-    return 0
+
+
+def main(argv):
+    return bench_main(argv, "residual", measure, report)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Start-up time of the loop after the supply ramp, at zero photocurrent."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, read_schedule, read_waveforms, sample
+from cahlux.records import RecordError, bench_main, read_schedule, read_waveforms, sample
 
 SCHEDULE_KEYS = ("period", "first_edge", "ramp", "step_v", "margin_v", "threshold")
 
@@ -45,20 +44,15 @@ def measure(folder, bench):
     }
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m cahlux.startup BENCH", file=sys.stderr)
-        return 2
-    try:
-        result = measure(os.environ.get("SIGNOFF_DIR", "."), argv[1])
-    except RecordError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
+def report(result):
     print(f"settle_us = {result['settle_us']:.3f}")
     print(f"ramp_packets = {result['ramp_packets']}")
     print(f"packets = {result['packets']}")
     print(f"vth_v = {result['vth']:.4f}")
-    return 0
+
+
+def main(argv):
+    return bench_main(argv, "startup", measure, report)
 
 
 if __name__ == "__main__":
