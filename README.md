@@ -61,6 +61,8 @@ corner is given, with the typical value beside it.
 | full scale at typical | 5.82 to 6.18 uA | | | 6.05 uA |
 | input range | at least 5.1 uA | 5.24 uA | fast | 5.99 uA |
 | photodiode node, five mismatch samples | at most 20 mV | 7.75 mV | tt sample 1 | 6.94 mV |
+| photodiode node, every corner (project row) | at most 20 mV | 7.78 mV | fast | 6.94 mV |
+| ones-density in the dark, samples and corners (project rows) | at least 0.25% | 0.83% | tt | 0.83% |
 | analog supply current | at most 1.0 mA | | | 0.226 mA |
 | start-up after the supply ramp | at most 100 us | 47.6 us | slow | 32.4 us |
 | input noise (stretch, estimate from .noise plus kT/C) | at most 0.5 nA rms | 0.048 nA | tt | 0.048 nA |
@@ -112,5 +114,8 @@ The whole-circuit benches (`modulator_dc`, `pd_bias`, `power_up`) run about
 650 cycles each. The first typical run of `modulator_dc` took 3 min 27 s on one
 thread, about 0.32 s a cycle, against the 10-minute bound above which it would
 have been split into parallel runs of single levels. signoff runs benches and
-corners side by side, and the whole sign-off run took 5 min 27 s of wall time
-(29 CPU minutes) on 8 cores.
+corners side by side. On 8 cores the whole sign-off run took 5 min 27 s of wall
+time (29 CPU minutes), and `.ci/run` in a clean clone took 343 s.
+
+The crossings of the supply, temperature and passive ranges are run outside CI
+by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
