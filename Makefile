@@ -24,7 +24,7 @@ tables: $(VENV)/stamp
 # block and whole-circuit benches at the crossings of the supply, temperature
 # and passive ranges, once outside CI, seven runs side by side
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := ota_loop dac_settle comparator modulator_dc power_up
+CROSSING_BENCHES := ota_loop dac_settle dac_packet comparator modulator_dc power_up
 
 .PHONY: crossings
 crossings: $(VENV)/stamp

@@ -1,4 +1,4 @@
-dac_packet: one DAC packet, pedestal and injection through clockgen, dacdrive and dac
+dac_packet: DAC packet, pedestal, injection and phase timing through clockgen, dacdrive and the integrator
 
 * SUPPLIES
 vdvdd dvdd_source 0 {vdd}
@@ -12,45 +12,36 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 50
 vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
 rclk clk_source clk 50
+iib avdd ibias {ibias}
+rib avdd ibias 10meg
+cib avdd ibias 1p
+
+* PHOTODIODE
+cpd sum 0 2p
 
 * DATA
 * d changes 12 ns after each rising clock edge, a few ns after p1 rises at every corner, where
-* the latch output would move. Phase 2 of cycles 0 to 7 sees d = 0 0 1 0 1 1 0 0.
-vdata data_source 0 pwl(0 0 462n 0 462.5n {vdd} 662n {vdd} 662.5n 0 862n 0 862.5n {vdd}
-+ 1262n {vdd} 1262.5n 0)
+* the latch output would move. Phase 2 of cycles 0 to 7 sees d = 0 0 0 0 1 1 0 0, so the two
+* packets take the output from 1.1 V to 0.5 V, inside the range where the OTA has its gain.
+vdata data_source 0 pwl(0 0 862n 0 862.5n {vdd} 1262n {vdd} 1262.5n 0)
 rdata data_source d 500
 
 * BLOCKS
+xbias avdd 0 ibias vbp vbpc vbn vbnc vth bias
 xclockgen dvdd 0 clk p1 p1b p2 p2b p1e p2e clockgen
 xdacdrive dvdd 0 p1 p2 d ah ahb al alb dacdrive
-xdac avdd 0 vref sum p1e p2e p1 p1b p2 p2b ah ahb al alb dac
+xintegrator avdd 0 vref sum sum 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+xcomparator avdd 0 out vth p1 outp outn comparator
 
-* INTEGRATOR STAND-IN
-* An ideal amplifier holds the summing node at 0 V and its 4 pF capacitor counts the charge.
-* Integrating a current after the run is not charge-exact under Gear steps, so the charge is
-* read from the capacitor voltage instead.
-eintegrator out 0 0 sum 1e6
-cintegrator sum out 4p
-
-.options method=gear reltol=1e-5
+.ic v(out)=1.1 v(sum)=0
+.options reltol=1e-5
 
 * PHASE-LINE LOADS
-* Comparator clock (StrongARM, 20 fF) on p1, then wire estimates on every phase line.
-ccomparator p1 0 20f
-cw_p1 p1 0 30f
-cw_p1b p1b 0 15f
-cw_p2 p2 0 25f
-cw_p2b p2b 0 15f
-cw_p1e p1e 0 20f
-cw_p2e p2e 0 20f
-cw_ah ah 0 10f
-cw_ahb ahb 0 20f
-cw_al al 0 10f
-cw_alb alb 0 10f
+* The comparator is the real p1 load, and the cells carry their own wire estimates.
 
 .control
 set num_threads=1
-save v(level) v(out) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(clk) v(ah) v(ahb) v(al) v(alb) v(xdac.plate_b) v(xdac.plate_a) v(vref)
+save v(level) v(out) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(clk) v(ah) v(ahb) v(al) v(alb) v(xintegrator.xdac.plate_b) v(xintegrator.xdac.plate_a) v(vref)
 
 tran 20p 1700n 0 0.2n
 
@@ -62,8 +53,8 @@ let high = supply*0.9
 
 * CYCLE CHARGE
 * Cycle k runs from 50 ns after its rising clock edge (50 + 200 k ns) to 50 ns after the next,
-* which holds the whole of its phase 2 and both p2e edges. The charge into the summing node is
-* -4 pF times the step of the output.
+* which holds the whole of its phase 2 and both p2e edges. Charges are read as steps of the
+* output, which Cint turns into charge at any corner.
 let boundary = vector(9)*200e-9 + 100e-9
 let charge = vector(8)
 let k = 0
@@ -74,17 +65,18 @@ while k < 8
   let out_end = -1
   meas tran out_start find v(out) at=$&t_start
   meas tran out_end find v(out) at=$&t_end
-  let charge[k] = 4e-12*(out_start - out_end)
+  let charge[k] = out_start - out_end
   let k = k + 1
 end
 let packet = charge[5] - charge[7]
 let packet_first = charge[4] - charge[7]
-let zero_spread = charge[3] - charge[7]
+let zero_spread = charge[6] - charge[7]
 let zero_charge = charge[7]
 set zero_charge = "$&zero_charge"
+set packet_step = "$&packet"
 
 * PLATE B
-meas tran plate_b_min min v(xdac.plate_b) from=100n to=1700n
+meas tran plate_b_min min v(xintegrator.xdac.plate_b) from=100n to=1700n
 
 * PHASE EDGES IN CYCLE 6 (CLOCK RISES AT 1250 NS)
 meas tran t_p2e_fall when v(p2e)=$&half fall=1 from=1240n
@@ -124,7 +116,7 @@ let margin_ah_al = t_al_rise - t_ah_fall
 * From ah crossing half supply until plate A is within 0.1% of vref.
 meas tran vref_level find v(vref) at=1240n
 let vref_near = vref_level*0.999
-meas tran t_plate_a when v(xdac.plate_a)=$&vref_near rise=1 from=1140n
+meas tran t_plate_a when v(xintegrator.xdac.plate_a)=$&vref_near rise=1 from=1140n
 let plate_a_settle = t_plate_a - t_ah_rise
 
 * CONDUCTION OVERLAP
@@ -176,18 +168,38 @@ foreach line ah ahb al alb
 end
 
 * FIGURES
-let packet_pc = packet*1e12
-let packet_first_pc = packet_first*1e12
-let zero_spread_fc = zero_spread*1e15
+let zero_spread_mv = zero_spread*1e3
 let plate_b_min_mv = plate_b_min*1e3
-echo "packet_pc = $&packet_pc"
-echo "packet_first_pc = $&packet_first_pc"
-echo "zero_spread_fc = $&zero_spread_fc"
+echo "packet_v = $&packet"
+echo "packet_first_v = $&packet_first"
+echo "zero_spread_mv = $&zero_spread_mv"
 echo "plate_b_min_mv = $&plate_b_min_mv"
 foreach name gap_p2_p1 gap_p1_p2 gap_p2_p1e gap_p1_p2e gap_p2e_p1e gap_p1e_p2e lead_p1_rise lead_p1_fall lead_p2_rise lead_p2_fall clk_to_p2e_fall clk_to_p1_rise clk_to_p1e_fall clk_to_p2_rise margin_al_ah margin_ah_al plate_a_settle
   let value = $name*1e9
   echo "{$name}_ns = $&value"
 end
+
+* TIMING SUMMARY
+* Non-overlap gaps of the late and of the early phases, and the order margins: each early
+* phase leads its late phase, and each early phase starts after the other late phase ends.
+let gaps = vector(4)
+let gaps[0] = gap_p2_p1
+let gaps[1] = gap_p1_p2
+let gaps[2] = gap_p2e_p1e
+let gaps[3] = gap_p1e_p2e
+let order = vector(6)
+let order[0] = gap_p2_p1e
+let order[1] = gap_p1_p2e
+let order[2] = lead_p1_rise
+let order[3] = lead_p1_fall
+let order[4] = lead_p2_rise
+let order[5] = lead_p2_fall
+let gap_min = vecmin(gaps)*1e9
+let gap_max = vecmax(gaps)*1e9
+let order_min = vecmin(order)*1e9
+echo "gap_min_ns = $&gap_min"
+echo "gap_max_ns = $&gap_max"
+echo "order_min_ns = $&order_min"
 echo "plate_a_overlap_v = $&plate_a_overlap"
 echo "pedestal_overlap_v = $&pedestal_overlap"
 echo "edge_worst_ns = $&edge_worst"
@@ -199,16 +211,14 @@ alter vvref dc=0
 tran 20p 1700n 0 0.2n
 meas tran out_start find v(out) at=1500n
 meas tran out_end find v(out) at=1700n
-let injection = 4e-12*(out_start - out_end)
+let injection = out_start - out_end
 let pedestal = injection - $zero_charge
-let pedestal_fc = pedestal*1e15
-let pedestal_na = pedestal*5e6*1e9
-let injection_fc = injection*1e15
-let injection_na = injection*5e6*1e9
-echo "pedestal_fc = $&pedestal_fc"
-echo "pedestal_na = $&pedestal_na"
-echo "injection_fc = $&injection_fc"
-echo "injection_na = $&injection_na"
+let pedestal_mv = pedestal*1e3
+let injection_mv = injection*1e3
+let pedestal_pct = 100*pedestal/$packet_step
+echo "pedestal_mv = $&pedestal_mv"
+echo "injection_mv = $&injection_mv"
+echo "pedestal_pct = $&pedestal_pct"
 .endc
 
 .end

@@ -34,4 +34,11 @@ XMalcopyp al_copy al_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMalbdrvn alb al_copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/2 um, 51/62 ps into 5 fF at tt (minimum switch gate and wire)
 XMalbdrvp alb al_copy dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
+* WIRE ESTIMATES
+* Routes to the plate-A switches of the DAC.
+cw_ah ah vss 10f
+cw_ahb ahb vss 20f
+cw_al al vss 10f
+cw_alb alb vss 10f
+
 .ends dacdrive

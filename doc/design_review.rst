@@ -27,7 +27,8 @@ First review
      - Early phases p1e and p2e lead at both edges and switch plate B. Plate A
        moves only on p1 and p2, with ``ah = p2 and d`` and
        ``al = p1 or (p2 and not d)``. Cped follows the same rule.
-     - ``dac_settle`` prints the lowest plate-B voltage; ``conversion_gain_tt``
+     - project rows ``plate_b_floor`` and ``phase_order`` on ``dac_packet``;
+       ``dac_settle`` prints the lowest plate-B voltage; ``conversion_gain_tt``
    * - With ``pd`` split from ``inn`` the loop-gain bench has no DC operating
        point, so the OTA is measured at a rail or in triode. The split also
        drops the OTA input capacitance from the summing node.
