@@ -75,54 +75,90 @@ Results
      - 0.724
    * - packet settling (ns)
      - at most 80
-     - 36.5
-     - 40.5
-     - 33.9
-     - 44.4
-   * - lowest plate B (mV)
+     - 36.6
+     - 40.6
+     - 34.0
+     - 44.5
+   * - lowest plate B in the settling bench (mV)
      -
-     - -66
-     - -51
-     - -51
-     - -64
+     - -29
+     - -34
+     - -38
+     - -41
+   * - shortest non-overlap gap (ns)
+     - at least 2
+     - 3.11
+     - 2.82
+     - 4.39
+     - 2.29
+   * - longest non-overlap gap (ns)
+     - at most 6
+     - 3.19
+     - 2.83
+     - 4.55
+     - 2.30
+   * - early-phase order margin (ns)
+     - at least 0.2
+     - 0.55
+     - 0.51
+     - 0.79
+     - 0.41
+   * - worst phase edge (ns)
+     - at most 2
+     - 0.26
+     - 0.29
+     - 0.32
+     - 0.23
+   * - lowest plate B over packets and zeros (mV)
+     - at least -300
+     - -39
+     - -37
+     - -32
+     - -43
+   * - pedestal (% of a packet)
+     -
+     - 1.06
+     - 0.95
+     - 0.95
+     - 1.07
    * - comparator resolve (ns)
      - at most 10
      - 1.80
-     - 0.56
-     - 2.47
+     - 0.57
+     - 2.48
      - 0.50
    * - DC linearity (% FS)
      - at most 1
-     - 0.022
-     - 0.002
-     - 0.007
-     - 0.007
+     - 0.003
+     - 0.019
+     - 0.017
+     - 0.020
    * - full scale (uA)
      -
-     - 6.87
+     - 6.88
      - 5.29
      - 5.27
      - 6.89
    * - input range (uA)
      - at least 5.1
-     - 6.80
-     - 5.23
-     - 5.22
-     - 6.83
+     - 6.81
+     - 5.24
+     - 5.24
+     - 6.82
    * - start-up (us)
      - at most 100
-     - 44.4
-     - 40.8
-     - 53.6
-     - 31.2
+     - 25.0
+     - 43.4
+     - 70.8
+     - 27.2
    * - packets during the ramp
      -
-     - 7
+     - 0
      - 5
      - 8
      - 0
 
 No block stopped working and no row was missed at a crossing. The longest
-start-up (53.6 us) is at slow transistors with low capacitance, where eight
+start-up (70.8 us) is at slow transistors with low capacitance, where eight
 packets fire during the supply ramp and each costs about 70 cycles of pedestal
-to recover.
+to recover. It is the smallest margin found, 29 us to the 100 us limit.

@@ -55,18 +55,22 @@ corner is given, with the typical value beside it.
 | OTA DC gain over the used output range | at least 60 dB | 66.9 dB | fast | 71.1 dB |
 | phase margin, integrating phase | at least 60 deg | 74.5 deg | fast | 76.1 deg |
 | phase margin, sampling phase | at least 45 deg | 56.1 deg | slow | 59.2 deg |
-| packet settling to 0.1% | at most 80 ns | 39.6 ns | slow | 39.2 ns |
-| comparator, 1 mV resolved | at most 10 ns | 2.47 ns | slow | 0.78 ns |
-| DC linearity, five levels | at most 1% FS | 0.017% FS | tt | 0.017% FS |
-| full scale at typical | 5.82 to 6.18 uA | | | 6.05 uA |
-| input range | at least 5.1 uA | 5.24 uA | fast | 5.99 uA |
-| photodiode node, five mismatch samples | at most 20 mV | 7.75 mV | tt sample 1 | 6.94 mV |
-| photodiode node, every corner (project row) | at most 20 mV | 7.78 mV | fast | 6.94 mV |
+| packet settling to 0.1% | at most 80 ns | 39.8 ns | slow | 39.2 ns |
+| comparator, 1 mV resolved | at most 10 ns | 2.48 ns | slow | 0.78 ns |
+| DC linearity, five levels | at most 1% FS | 0.016% FS | slow | 0.011% FS |
+| full scale at typical | 5.82 to 6.18 uA | | | 6.06 uA |
+| input range | at least 5.1 uA | 5.24 uA | fast | 6.00 uA |
+| photodiode node, five mismatch samples | at most 20 mV | 7.73 mV | tt sample 1 | |
+| photodiode node, every corner (project row) | at most 20 mV | 7.77 mV | fast | 6.94 mV |
 | ones-density in the dark, samples and corners (project rows) | at least 0.25% | 0.83% | tt | 0.83% |
 | analog supply current | at most 1.0 mA | | | 0.226 mA |
-| start-up after the supply ramp | at most 100 us | 47.6 us | slow | 32.4 us |
+| start-up after the supply ramp | at most 100 us | 56.6 us | slow | 31.8 us |
+| non-overlap gaps (project rows) | 2 to 6 ns | 2.29 to 4.55 ns | fast, slow | 2.95 to 2.99 ns |
+| early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
+| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.31 ns | slow | 0.27 ns |
+| lowest plate-B voltage (project row) | at least -300 mV | -44 mV | fast | -37 mV |
 | input noise (stretch, estimate from .noise plus kT/C) | at most 0.5 nA rms | 0.048 nA | tt | 0.048 nA |
-| settling at 10 MHz (stretch) | at most 40 ns | 39.6 ns | slow | 39.2 ns |
+| settling at 10 MHz (stretch) | at most 40 ns | 39.8 ns | slow | 39.2 ns |
 
 The rows that the specification sets on the extracted core are met on the
 schematic only, because the core is not drawn yet. The SNDR row and the model
@@ -114,8 +118,8 @@ The whole-circuit benches (`modulator_dc`, `pd_bias`, `power_up`) run about
 650 cycles each. The first typical run of `modulator_dc` took 3 min 27 s on one
 thread, about 0.32 s a cycle, against the 10-minute bound above which it would
 have been split into parallel runs of single levels. signoff runs benches and
-corners side by side. On 8 cores the whole sign-off run took 5 min 27 s of wall
-time (29 CPU minutes), and `.ci/run` in a clean clone took 343 s.
+corners side by side. On 8 cores `.ci/run` in a clean clone took 620 s of wall
+time while `make crossings` ran beside it.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
