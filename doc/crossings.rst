@@ -160,5 +160,5 @@ Results
 
 No block stopped working and no row was missed at a crossing. The longest
 start-up (70.8 us) is at slow transistors with low capacitance, where eight
-packets fire during the supply ramp and each costs about 70 cycles of pedestal
-to recover. It is the smallest margin found, 29 us to the 100 us limit.
+packets fire during the supply ramp and the pedestal must then lift the output
+back to vth. It is the smallest margin found, 29 us to the 100 us limit.
