@@ -26,6 +26,7 @@ echo "ramp 10e-6" >> power_up.schedule
 echo "step_v 0.3" >> power_up.schedule
 echo "margin_v 0.05" >> power_up.schedule
 echo "threshold 0.8" >> power_up.schedule
+echo "sample_lead 5e-9" >> power_up.schedule
 
 * RECORD
 linearize xdut.out xdut.vth bs

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, bench_main, counted_cycles, read_schedule, read_waveforms, sample
+from cahlux.records import (RecordError, bench_main, counted_cycles, decisions, read_schedule,
+                            read_waveforms, sample)
 
 SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles", "levels", "sample_lead", "threshold")
 
@@ -16,7 +17,6 @@ def measure(folder, bench):
     supply = read_schedule(folder / f"{bench}.supply", ("iavdd",))["iavdd"]
     time, waves = read_waveforms(folder / f"{bench}.dat", ["pd", "bs"])
     lead = schedule["sample_lead"][0]
-    period = schedule["period"][0]
     if len(supply) != len(schedule["levels"]):
         raise RecordError(f"{len(supply)} supply currents for {len(schedule['levels'])} levels")
 
@@ -24,7 +24,7 @@ def measure(folder, bench):
     for level, current in enumerate(schedule["levels"]):
         edges = counted_cycles(schedule, level)
         pd = sample(time, waves["pd"], edges - lead)
-        ones = sample(time, waves["bs"], edges + 0.75 * period) > schedule["threshold"][0]
+        ones = decisions(time, waves["bs"], edges, schedule)
         levels.append({"current": current, "pd_mean": pd.mean(), "deviation": np.abs(pd).max(),
                        "supply": supply[level], "ones": ones.mean()})
     return levels

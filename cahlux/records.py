@@ -85,6 +85,12 @@ def counted_cycles(schedule, level):
     return schedule["first_edge"][0] + cycles * schedule["period"][0]
 
 
+def decisions(time, bitstream, edges, schedule):
+    """Latched decision of each cycle, read in its phase 2."""
+    period = schedule["period"][0]
+    return sample(time, bitstream, edges + 0.75 * period) > schedule["threshold"][0]
+
+
 def bench_main(argv, program, measure, report):
     """Entry point of a bench's post step: measure the run folder, print the figures."""
     if len(argv) != 2:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, bench_main, counted_cycles, read_schedule, read_waveforms, sample
+from cahlux.records import (RecordError, bench_main, counted_cycles, decisions, read_schedule,
+                            read_waveforms, sample)
 
 FULL_SCALE_INPUT = 5e-6  # the specification's input range, for % FS
 SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles",
@@ -17,17 +18,15 @@ def level_densities(time, out, bitstream, schedule):
     period = schedule["period"][0]
     lead = schedule["sample_lead"][0]
     step = schedule["step_v"][0]
-    threshold = schedule["threshold"][0]
     if step <= 0 or period <= 0:
         raise RecordError("schedule has a non-positive period or packet step")
 
     results = []
     for level, current in enumerate(schedule["levels"]):
         edges = counted_cycles(schedule, level)
-        decisions = sample(time, bitstream, edges + 0.75 * period) > threshold
+        ones = int(decisions(time, bitstream, edges, schedule).sum())
         before = sample(time, out, edges - lead)
         after = sample(time, out, [edges[-1] + period - lead])[0]
-        ones = int(decisions.sum())
         residual = (after - before[0]) / step
         results.append({
             "current": current,

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from cahlux.records import RecordError, bench_main, read_schedule, read_waveforms, sample
+from cahlux.records import RecordError, bench_main, decisions, read_schedule, read_waveforms, sample
 
-SCHEDULE_KEYS = ("period", "first_edge", "ramp", "step_v", "margin_v", "threshold")
+SCHEDULE_KEYS = ("period", "first_edge", "ramp", "step_v", "margin_v", "threshold", "sample_lead")
 
 
 def measure(folder, bench):
@@ -15,7 +15,7 @@ def measure(folder, bench):
     schedule = read_schedule(folder / f"{bench}.schedule", SCHEDULE_KEYS)
     time, waves = read_waveforms(folder / f"{bench}.dat", ["out", "bs", "vth"])
     period = schedule["period"][0]
-    lead = period / 40
+    lead = schedule["sample_lead"][0]
     step = schedule["step_v"][0]
     margin = schedule["margin_v"][0]
     supply_up = 0.9 * schedule["ramp"][0]
@@ -25,7 +25,7 @@ def measure(folder, bench):
         raise RecordError("record holds fewer than two cycles")
     edges = schedule["first_edge"][0] + period * np.arange(count)
     out = sample(time, waves["out"], edges - lead)
-    bits = sample(time, waves["bs"], edges + 0.75 * period) > schedule["threshold"][0]
+    bits = decisions(time, waves["bs"], edges, schedule)
     vth = sample(time, waves["vth"], [edges[-1]])[0]
 
     inside = (out > vth - step - margin) & (out < vth + margin)

@@ -17,7 +17,7 @@ def write_bench(folder, time, out, bits):
             handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
     (folder / "power_up.schedule").write_text(
         f"period {PERIOD}\nfirst_edge {FIRST_EDGE}\nramp {RAMP}\nstep_v {STEP}\n"
-        "margin_v 0.05\nthreshold 0.9\n")
+        "margin_v 0.05\nthreshold 0.9\nsample_lead 5e-9\n")
 
 
 def record(start, cycles=650):
