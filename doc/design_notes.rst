@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while the first transistor-level cut was brought up, each with its
-cause and the fix that went in. Figures are from the schematic.
+cause and the fix that went in. Figures are from the schematic, in runs of the
+bench that each note names on earlier drafts of the cells.
 
 OTA and bias
 ------------
@@ -34,19 +35,20 @@ DAC, DAC driver and clock generator
 -----------------------------------
 
 - **Plate A short of vref at slow.** With a standard PMOS in the vref gate,
-  plate A reached only 0.94 V after 80 ns. Near 1 V the NMOS is off and the
+  plate A reached only 0.94 V after 80 ns in ``dac_packet``. Near 1 V the NMOS is off and the
   PMOS has 1.0 V of drive against a threshold of about 1.1 V with body effect.
   The vref gate now uses a 40/0.35 low-Vt PMOS beside a 10 um NMOS.
 - **Plate B kicked to -250 mV after each one.** A 4 um plate-A ground switch
-  pulled plate A down faster than the plate-B ground switch could hold plate B.
+  pulled plate A down faster than the plate-B ground switch could hold plate B
+  (``dac_packet`` at tt).
   The plate-A ground switch is now 0.42 um (2 kohm, 2.3 ns with Cdac), and plate
   B stays above -66 mV in ``dac_settle`` at every corner.
-- **Packet charge read wrongly.** Integrating the current of an ideal 0 V
-  source rang under the trapezoidal rule, and under Gear it read the packet
-  1.3% low. The development bench now holds the summing node with an ideal
-  amplifier and a 4 pF capacitor and reads charge from its output voltage.
+- **Packet charge read wrongly.** In the first ``dac_packet``, integrating the
+  current of an ideal 0 V source on the summing node rang under the
+  trapezoidal rule, and under Gear it read the packet 1.3% low. The bench now
+  drives the real integrator and reads each packet as a step of its output.
 - **Non-overlap gap too short at fast.** The first clock generator gave 1.66 ns
-  at fast, with p1e rising 0.12 ns after p2 fell. Two loaded stages in the
+  in ``dac_packet`` at fast, with p1e rising 0.12 ns after p2 fell. Two loaded stages in the
   early path and heavier MOS loads in the lead chain give 2.29 ns at fast and
   2.15 ns at ff, -40 C and 1.98 V.
 
@@ -54,7 +56,7 @@ Comparator and latch
 --------------------
 
 - **Kickback offset ate the overdrive.** With a 4 um input pair, inp dropped
-  1.0 mV and inn 0.4 mV during evaluation at slow, because the two inputs see
+  1.0 mV and inn 0.4 mV during evaluation at slow in ``comparator``, because the two inputs see
   unequal source impedances. The resulting 0.3 to 0.5 mV offset made a 0.3 mV
   overdrive decide wrongly. The pair was halved to 2 um, which brought the
   offset to 0.2 to 0.3 mV and slowed the slow-corner decision from 1.4 to
@@ -68,5 +70,5 @@ Whole circuit
 
 - **Integrator started off its operating point.** With only the output set by
   ``.ic``, the summing node floats in the operating point and started at
-  -61 mV, so the output jumped by 0.12 V once the loop closed. The benches now
+  -61 mV in ``dac_settle`` at tt, so the output jumped by 0.12 V once the loop closed. The benches now
   set the summing node to 0 V as well.

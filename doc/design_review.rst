@@ -6,7 +6,8 @@ specification and the plan, and each worked concrete cases through it: headroom,
 range, stability and start-up at the worst corner, the switch sequence, the
 budgets and the CPU time of the longest run. A second reading of the plan
 added three cases. The plan was fixed before design work started, and each
-finding below names the run that covers it.
+finding below names the run that covers it. The figures in the failing cases
+are the reviewers' hand and bit-true estimates, not runs of this project.
 
 First review
 ------------
