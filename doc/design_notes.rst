@@ -14,7 +14,7 @@ OTA and bias
   close to their linear region. We moved to wide, long devices at low density
   (sinks 160/1, cascodes 120/1), raised the folding nodes to 0.24 V at ff and
   85 C and cut the branch current from 40 to 30 uA. Gain rose by about 12 dB.
-- **Gain short at the top end at ff, 85 C and 1.62 V** (65.1 dB). The PMOS
+- **Gain short at the top end at ff, 85 C and 1.62 V** (65.1 dB in ``ota_loop``). The PMOS
   cascode bias diode (1.5/1) left 0.32 V on the PMOS sources and only 0.135 V
   on the cascodes. The diode became 2.5/1 and the PMOS cascodes 120/1, which
   gave 72.7 dB.
@@ -22,7 +22,7 @@ OTA and bias
   7 MHz through the mirror pole. We kept 160/1 and narrowed the NMOS cascodes
   instead, which raised the sampling-phase margin at slow from 53.8 to 57.0
   degrees.
-- **vth too high at slow.** A 1/1 low-Vt diode gave 0.775 V at tt and 0.809 V
+- **vth too high at slow.** In ``ota_loop`` a 1/1 low-Vt diode gave 0.775 V at tt and 0.809 V
   at slow, which squeezed the top of the output range. A 1.9/2 diode spreads
   less and holds vth within 0.03 V of 0.75 V.
 - **Loop-gain values lost between analyses.** ngspice drops vectors when an
