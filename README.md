@@ -118,8 +118,8 @@ The whole-circuit benches (`modulator_dc`, `pd_bias`, `power_up`) run about
 650 cycles each. The first typical run of `modulator_dc` took 3 min 27 s on one
 thread, about 0.32 s a cycle, against the 10-minute bound above which it would
 have been split into parallel runs of single levels. signoff runs benches and
-corners side by side. On 8 cores `.ci/run` in a clean clone took 620 s of wall
-time while `make crossings` ran beside it.
+corners side by side. On 8 cores `.ci/run` in a clean clone took 376 s of wall
+time.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
