@@ -41,10 +41,22 @@ cinn inn vss 5p
 xcomp avdd vss inp inn p1 outp outn comparator
 xlatch dvdd vss outn outp q qb bs srlatch
 
+* TRIM CODE
+* 0000 gives the untrimmed packet.
+.param code3=0 code2=0 code1=0 code0=0
+vtrim3 trim3_source vss {code3*vdd}
+rtrim3 trim3_source trim3 1k
+vtrim2 trim2_source vss {code2*vdd}
+rtrim2 trim2_source trim2 1k
+vtrim1 trim1_source vss {code1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source vss {code0*vdd}
+rtrim0 trim0_source trim0 1k
+
 * LOADS
 * dacdrive takes q as d. The capacitors on p1 and p2 stand for the DAC switch
 * gates (estimate), and bs drives 10 fF and an inverter like the decimator input.
-xdrive dvdd vss p1 p2 q ah ahb al alb dacdrive
+xdrive dvdd vss p1 p2 q trim3 trim2 trim1 trim0 ah ahb al alb tq3 tq2 tq1 tq0 dacdrive
 cbs bs vss 10f
 xmbn bsb bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

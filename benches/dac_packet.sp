@@ -26,11 +26,23 @@ cpd sum 0 2p
 vdata data_source 0 pwl(0 0 862n 0 862.5n {vdd} 1262n {vdd} 1262.5n 0)
 rdata data_source d 500
 
+* TRIM CODE
+* 0000 gives the untrimmed packet.
+.param code3=0 code2=0 code1=0 code0=0
+vtrim3 trim3_source 0 {code3*vdd}
+rtrim3 trim3_source trim3 1k
+vtrim2 trim2_source 0 {code2*vdd}
+rtrim2 trim2_source trim2 1k
+vtrim1 trim1_source 0 {code1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 {code0*vdd}
+rtrim0 trim0_source trim0 1k
+
 * BLOCKS
 xbias avdd 0 ibias vbp vbpc vbn vbnc vth bias
 xclockgen dvdd 0 clk p1 p1b p2 p2b p1e p2e clockgen
-xdacdrive dvdd 0 p1 p2 d ah ahb al alb dacdrive
-xintegrator avdd 0 vref sum sum 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+xdacdrive dvdd 0 p1 p2 d trim3 trim2 trim1 trim0 ah ahb al alb tq3 tq2 tq1 tq0 dacdrive
+xintegrator avdd dvdd 0 vref sum sum 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator
 xcomparator avdd 0 out vth p1 outp outn comparator
 
 .ic v(out)=1.1 v(sum)=0

@@ -7,8 +7,10 @@ VDVDD dvdd_source 0 {vdd}
 RDVDD dvdd_source dvdd 0.5
 
 * CLOCK, REFERENCE AND MASTER CURRENT
-* Phase 2 of the first cycle (110 to 210 ns) fires the packet.
-VCLK clk_source 0 pulse(0 {vdd} 9.5n 1n 1n 99n 200n)
+* Phase 2 of the first cycle (110 to 210 ns) fires the packet. The second run stretches
+* phase 2 to 600 ns to read the settled value.
+.param clock_period=200n
+VCLK clk_source 0 pulse(0 {vdd} 9.5n 1n 1n 99n {clock_period})
 RCLK clk_source clk 50
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 50
@@ -26,11 +28,23 @@ XDP d dbar_source dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 CPD pd 0 2p
 IDARK pd 0 2.5p
 
+* TRIM CODE
+* 0000 gives the untrimmed packet.
+.param code3=0 code2=0 code1=0 code0=0
+VTRIM3 trim3_source 0 {code3*vdd}
+RTRIM3 trim3_source trim3 1k
+VTRIM2 trim2_source 0 {code2*vdd}
+RTRIM2 trim2_source trim2 1k
+VTRIM1 trim1_source 0 {code1*vdd}
+RTRIM1 trim1_source trim1 1k
+VTRIM0 trim0_source 0 {code0*vdd}
+RTRIM0 trim0_source trim0 1k
+
 * BLOCKS
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vth bias
-XINT avdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+XINT avdd dvdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator
 XCLK dvdd 0 clk p1 p1b p2 p2b p1e p2e clockgen
-XDRV dvdd 0 p1 p2 d ah ahb al alb dacdrive
+XDRV dvdd 0 p1 p2 d trim3 trim2 trim1 trim0 ah ahb al alb tq3 tq2 tq1 tq0 dacdrive
 XCMP avdd 0 out vth p1 outp outn comparator
 XLATCH dvdd 0 outn outp q qb bs srlatch
 
@@ -41,24 +55,53 @@ XLATCH dvdd 0 outn outp q qb bs srlatch
 
 .control
 set num_threads=1
-save out p2e xint.xdac.plate_b
+save out p2e xint.xdac.plate_b xint.xdac.bit_a3 xint.xdac.bit_a2 xint.xdac.bit_a1 xint.xdac.bit_a0
 tran 0.1n 260n
 
+* NORMAL PHASE 2
 let half = v(p2e)[0] / 2
 meas tran t_start when v(p2e)=$&half rise=1 from=100n
 meas tran t_stop when v(p2e)=$&half fall=1 from=150n
 let t_final = t_stop - 1n
 meas tran out_before find v(out) at=$&t_start
 meas tran out_final find v(out) at=$&t_final
-let step = out_before - out_final
-let band = 1e-3 * abs(step)
-let error = abs(v(out) - out_final)
-meas tran t_settled when error=$&band cross=last from=$&t_start to=$&t_final
 meas tran plate_b_min min v(xint.xdac.plate_b) from=0 to=260n
+meas tran bit_a3 find v(xint.xdac.bit_a3) at=$&t_stop
+meas tran bit_a2 find v(xint.xdac.bit_a2) at=$&t_stop
+meas tran bit_a1 find v(xint.xdac.bit_a1) at=$&t_stop
+meas tran bit_a0 find v(xint.xdac.bit_a0) at=$&t_stop
+set start = $&t_start
+set final = $&t_final
+set before = $&out_before
+set at_end = $&out_final
+set plate_b = $&plate_b_min
+set bit3 = $&bit_a3
+set bit2 = $&bit_a2
+set bit1 = $&bit_a1
+set bit0 = $&bit_a0
 
-let settle = (t_settled - t_start) * 1e9
+* LONG PHASE 2
+* The settled value is read 500 ns after the normal end of phase 2, so a slow tail
+* still moving at the normal end counts against the settling time. A new plot drops
+* the vectors of the first, which is why they were kept as variables.
+alterparam clock_period=1400n
+reset
+tran 0.1n 710n
+meas tran out_settled find v(out) at=700n
+let step = $before - out_settled
+let band = 1e-3 * abs(step)
+let error = abs(v(out) - out_settled)
+meas tran t_settled when error=$&band cross=last from=$start to=$final
+let tail = 100 * abs($at_end - out_settled) / abs(step)
+
+let settle = (t_settled - $start) * 1e9
 echo "step_v = $&step"
 echo "settle_ns = $&settle"
-echo "plate_b_min_v = $&plate_b_min"
+echo "tail_pct = $&tail"
+echo "plate_b_min_v = $plate_b"
+echo "bit_a3_v = $bit3"
+echo "bit_a2_v = $bit2"
+echo "bit_a1_v = $bit1"
+echo "bit_a0_v = $bit0"
 .endc
 .end

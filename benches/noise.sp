@@ -21,12 +21,21 @@ VAHB ahb 0 {vdd}
 VAL al 0 {vdd}
 VALB alb 0 0
 
+* DIGITAL SUPPLY AND TRIM
+* tq = 0000 selects the untrimmed packet.
+VDVDD dvdd_source 0 {vdd}
+RDVDD dvdd_source dvdd 0.5
+RTQ3 tq3 0 1k
+RTQ2 tq2 0 1k
+RTQ1 tq1 0 1k
+RTQ0 tq0 0 1k
+
 * PHOTODIODE
 IPD pd 0 dc 0 ac 0
 CPD pd 0 2p
 
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vth bias
-XINT avdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+XINT avdd dvdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator
 XCMPLOAD avdd 0 out vth p1 outp outn comparator
 
 * DC SERVO

@@ -28,11 +28,20 @@ valb alb 0 0
 * BIAS AND INTEGRATOR
 * The OTA gate (inn) and the summing node (pd) are split here for the injection.
 xbias avdd vss ibias vbp vbpc vbn vbnc vth bias
-xintegrator avddota vss vref pd inn vss out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb integrator
+xintegrator avddota dvdd vss vref pd inn vss out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator
 
 * COMPARATOR LOAD
 * Held in reset, as in the integrating phase.
 xcomparator avdd vss out vth p1 outp outn comparator
+
+* DIGITAL SUPPLY AND TRIM
+* tq = 0000 selects the untrimmed packet.
+vdvdd dvdd_source 0 {vdd}
+rdvdd dvdd_source dvdd 0.5
+rtq3 tq3 vss 1k
+rtq2 tq2 vss 1k
+rtq1 tq1 vss 1k
+rtq0 tq0 vss 1k
 
 * PHOTODIODE
 cphotodiode pd vss 2p

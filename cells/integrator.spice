@@ -1,13 +1,13 @@
 .include ota.spice
 .include dac.spice
 
-.subckt integrator avdd vss vref pd inn inp out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb
+.subckt integrator avdd dvdd vss vref pd inn inp out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0
 
 * AMPLIFIER
 XOTA avdd vss inp inn out vbp vbpc vbn vbnc ota
 
 * CHARGE PACKETS
-XDAC avdd vss vref pd p1e p2e p1 p1b p2 p2b ah ahb al alb dac
+XDAC avdd dvdd vss vref pd p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 dac
 
 * INTEGRATING CAPACITOR
 * Twenty 0.20 pF units (4 pF), top plate on the summing node so that the
