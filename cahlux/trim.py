@@ -1,0 +1,162 @@
+"""Full-scale trim: code search from short whole-circuit runs, then the trimmed transfer."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cahlux.records import RecordError, read_waveforms
+from cahlux.residual import level_densities
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# DAC WEIGHTS
+# The packet is base + (code xor 1110) steps, in fF at tt, from the MIM sizes in the DAC.
+PATTERN = 0b1110
+BASE_FF = 911.6
+STEP_FF = 20.6
+CINT_FF = 4000.0
+
+TARGET_UA = 5.30
+LEVELS = (0.5e-6, 4.5e-6)
+PERIOD = 200e-9
+FIRST_EDGE = 10e-9
+SETTLE_CYCLES = 10
+SEARCH_CYCLES = 40
+FINAL_CYCLES = 120
+
+
+def weight(code):
+    return code ^ PATTERN
+
+
+def code_of(weight_value):
+    return weight_value ^ PATTERN
+
+
+def schedule(count):
+    return {
+        "period": [PERIOD],
+        "first_edge": [FIRST_EDGE],
+        "settle_cycles": [SETTLE_CYCLES],
+        "count_cycles": [count],
+        "levels": list(LEVELS),
+        "sample_lead": [5e-9],
+        "threshold": [0.8],
+    }
+
+
+def top_cell():
+    """The top subcircuit without its includes, whose blocks come from the sign-off netlist."""
+    lines = (ROOT / "cells" / "cahlux.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def photocurrent(count):
+    """Two DC levels, each held for its settling and counted cycles."""
+    span = (SETTLE_CYCLES + count) * PERIOD
+    points = []
+    for level, current in enumerate(LEVELS):
+        start = 0.0 if level == 0 else FIRST_EDGE + level * span + 1e-9
+        points += [f"{start:.6g} {current:g}", f"{FIRST_EDGE + (level + 1) * span:.6g} {current:g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(code, count):
+    stop = FIRST_EDGE + len(LEVELS) * (SETTLE_CYCLES + count) * PERIOD + PERIOD
+    bits = "\n".join(f"alterparam code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
+    return f"""trim run at code {code:04b}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{top_cell()}
+.include {ROOT / 'benches' / 'whole_circuit.inc'}
+
+VAVDD avdd_source 0 {{vdd}}
+RAVDD avdd_source avdd 0.5
+VDVDD dvdd_source 0 {{vdd}}
+RDVDD dvdd_source dvdd 0.5
+IPD pd 0 {photocurrent(count)}
+.ic v(xdut.out)=0.75 v(pd)=0
+
+.control
+set num_threads=1
+{bits}
+reset
+save xdut.out bs
+tran 5n {stop:.6g}
+linearize xdut.out bs
+let out = v(xdut.out)
+let bs = v(bs)
+set wr_singlescale
+set wr_vecnames
+wrdata code{code:02d}_{count}.dat out bs
+.endc
+.end
+"""
+
+
+def transfer(folder, code, count):
+    """Run the whole circuit at one code, and fit its two levels."""
+    name = f"code{code:02d}_{count}"
+    (folder / f"{name}.sp").write_text(deck(code, count))
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise RecordError(f"ngspice failed at code {code:04b}, see {name}.log")
+
+    time, waves = read_waveforms(folder / f"{name}.dat", ["out", "bs"])
+    plan = schedule(count)
+    plan["step_v"] = [float(os.environ.get("SIGNOFF_VREF", "1.0"))
+                      * (BASE_FF + STEP_FF * weight(code)) / CINT_FF]
+    low, high = level_densities(time, waves["out"], waves["bs"], plan)
+    slope = (high["density"] - low["density"]) / (high["current"] - low["current"])
+    if slope <= 0:
+        raise RecordError(f"ones-density does not rise with current at code {code:04b}")
+    intercept = low["density"] - slope * low["current"]
+    return {"code": code, "full_scale_ua": 1e6 / slope, "range_ua": 1e6 * (1 - intercept) / slope,
+            "levels": (low, high)}
+
+
+def search(folder):
+    """Both ends of the code range, then the predicted code and its neighbours."""
+    results = {}
+
+    def run(codes):
+        codes = [code for code in codes if code not in results]
+        with ThreadPoolExecutor(max_workers=len(codes) or 1) as pool:
+            for result in pool.map(lambda code: transfer(folder, code, SEARCH_CYCLES), codes):
+                results[result["code"]] = result
+                print(f"search code {result['code']:04b}: full scale {result['full_scale_ua']:.4f} uA")
+
+    ends = [code_of(0), code_of(15)]
+    run(ends)
+    low, high = (results[code]["full_scale_ua"] for code in ends)
+    predicted = round(15 * (TARGET_UA - low) / (high - low))
+    near = [code_of(w) for w in range(max(predicted - 1, 0), min(predicted + 1, 15) + 1)]
+    run(near)
+
+    return min(results, key=lambda code: abs(results[code]["full_scale_ua"] - TARGET_UA))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        code = search(folder)
+        final = transfer(folder, code, FINAL_CYCLES)
+    except (RecordError, ValueError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    for level in final["levels"]:
+        print(f"level {level['current'] * 1e6:.2f} uA: ones {level['ones']}, "
+              f"residual {level['residual']:+.3f}, density {level['density']:.5f}")
+    print(f"code = {code}")
+    print(f"full_scale_ua = {final['full_scale_ua']:.4f}")
+    print(f"range_ua = {final['range_ua']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
