@@ -125,3 +125,79 @@ Second reading
        and crossings, with no supply or poly-resistor term.
      - ``ota_loop`` at every corner; crossing run at ff, 85 C and 1.62 V
        (66.6 dB at the low end)
+
+Second review round
+-------------------
+
+The full-scale trim and the plan for the drawn core were reviewed once more
+against the landed cells and the sign-off table of the first landing. A
+bit-true sweep of full scale found the first case below. The figures in the
+failing cases are the reviewer's bit-true and hand estimates, not runs of this
+project, except where a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A fixed packet misses the SNDR row between the corners. Where the crest
+       of the -3 dBFS tone dwells near a simple fraction of the ones-density
+       the first-order error turns tonal. Bit-true runs over full scales of
+       5.15 to 6.95 uA give 57.1 dB at 5.81 uA, 57.6 dB at 6.15 uA and
+       56.3 dB at 6.54 uA, about 5% of the full scales that the MIM spread
+       allows, while the three corners pass.
+     - serious
+     - A 4-bit full-scale trim in the DAC sets the crest midway between the
+       4/5 and 5/6 fractions, a full scale of 5.30 uA (window 5.22 to
+       5.38 uA).
+     - ``trim`` bench, project rows ``trimmed_full_scale`` and
+       ``trimmed_range`` at every corner; the ``sndr`` row over the trim
+       window (the model is not built yet, listed in ``signoff/pending``)
+   * - A DAC drawn from small equal units loses the range row at the default
+       code. A 3 um square scales by 0.83 at the low-cap corner against 0.87
+       for the 9.85 um unit, so the range at fast would be about 5.0 uA.
+     - serious
+     - The base is three 9.85 um units and one 12.33 um square, and each bit
+       is a single square (3.06, 4.39, 6.27 and 8.93 um). At 0000 the packet
+       keeps the corner factor of the six units it replaces.
+     - ``input_range`` at 0000 at every corner
+   * - A standard transmission gate cannot pass vref to a trim plate at slow.
+       The NMOS is off near 1.0 V and a standard PMOS is at its threshold, so
+       the bit plates stall about 0.2 V short and creep, and settling fails at
+       codes with many bits in.
+     - serious
+     - Every trim gate uses the low-threshold PMOS of the plate-A reference
+       gate, sized for twice its time constant.
+     - ``dac_settle`` prints each bit plate at the fall of p2e; run at the
+       lowest and highest code at slow, fast and the slow, low-cap crossing
+       (crossing-runs note)
+   * - An unprogrammed part presents 0000. With codes rising from 0.76 of the
+       packet, 0000 would give a full scale of 4.02 uA at fast, and the rows
+       stated before any trim would fail.
+     - serious
+     - The binary weight is ``trim`` xor 1110, so 0000 gives base plus 14
+       steps, the untrimmed 1.20 pF. Those rows are measured at 0000.
+     - ``linearity``, ``conversion_gain_tt`` and ``input_range``, every bench
+       at 0000
+   * - The trim window was set with a 0.10 uA pedestal, while the measured
+       pedestal is about 0.06 uA. The crest fractions then sit at 5.19 and
+       5.41 uA.
+     - minor
+     - Target 5.30 uA, window 5.22 to 5.38 uA.
+     - ``trimmed_full_scale``
+   * - A trim write between the fall of p2 and the rise of p1e after a one
+       switches bits out while plate B floats, and kicks it to about -0.86 V.
+     - minor
+     - Each trim input passes through a latch in ``dacdrive`` that is
+       transparent only in phase 1, when plate B is grounded.
+     - not run as a case: the latch sits in ``dacdrive`` and every bench holds
+       the code static
+   * - The pad route of the summing node and the route from the output to the
+       comparator lie outside the drawn core, and would be lost with the core's
+       wire estimates.
+     - minor
+     - Both stay as loads in the top cell.
+     - ``phase_margin_sampling`` on the extracted core
