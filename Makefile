@@ -15,8 +15,16 @@ test: $(VENV)/stamp
 	$(VPY) -m pytest -q tests
 
 # whole circuit on transistors at typical: ones-density at five photocurrents
+# The post step's level lines land in its post.log, not on the terminal, so they
+# are printed from there after the run. A missing log or level line fails the target.
+CONVERT := build/convert
+CONVERT_LOG := $(CONVERT)/spec/modulator_dc/tt/post.log
+
 convert: $(VENV)/stamp
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/cahlux.toml modulator_dc --corner tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/cahlux.toml modulator_dc --corner tt --out $(CONVERT); \
+	status=$$?; \
+	if ! grep -qs '^level ' $(CONVERT_LOG); then echo "convert: no level lines in $(CONVERT_LOG)" >&2; exit 1; fi; \
+	echo; cat $(CONVERT_LOG); exit $$status
 
 tables: $(VENV)/stamp
 	$(VPY) tools/gmid_tables.py --out tables

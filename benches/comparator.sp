@@ -42,15 +42,15 @@ xcomp avdd vss inp inn p1 outp outn comparator
 xlatch dvdd vss outn outp q qb bs srlatch
 
 * TRIM CODE
-* 0000 gives the untrimmed packet.
-.param code3=0 code2=0 code1=0 code0=0
-vtrim3 trim3_source vss {code3*vdd}
+* Code 0 (0000) gives the untrimmed packet.
+.param code=0
+vtrim3 trim3_source vss {vdd*(floor(code/8) - 2*floor(code/16))}
 rtrim3 trim3_source trim3 1k
-vtrim2 trim2_source vss {code2*vdd}
+vtrim2 trim2_source vss {vdd*(floor(code/4) - 2*floor(code/8))}
 rtrim2 trim2_source trim2 1k
-vtrim1 trim1_source vss {code1*vdd}
+vtrim1 trim1_source vss {vdd*(floor(code/2) - 2*floor(code/4))}
 rtrim1 trim1_source trim1 1k
-vtrim0 trim0_source vss {code0*vdd}
+vtrim0 trim0_source vss {vdd*(floor(code/1) - 2*floor(code/2))}
 rtrim0 trim0_source trim0 1k
 
 * LOADS

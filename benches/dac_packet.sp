@@ -27,15 +27,15 @@ vdata data_source 0 pwl(0 0 862n 0 862.5n {vdd} 1262n {vdd} 1262.5n 0)
 rdata data_source d 500
 
 * TRIM CODE
-* 0000 gives the untrimmed packet.
-.param code3=0 code2=0 code1=0 code0=0
-vtrim3 trim3_source 0 {code3*vdd}
+* Code 0 (0000) gives the untrimmed packet.
+.param code=0
+vtrim3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 rtrim3 trim3_source trim3 1k
-vtrim2 trim2_source 0 {code2*vdd}
+vtrim2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 rtrim2 trim2_source trim2 1k
-vtrim1 trim1_source 0 {code1*vdd}
+vtrim1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 rtrim1 trim1_source trim1 1k
-vtrim0 trim0_source 0 {code0*vdd}
+vtrim0 trim0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 rtrim0 trim0_source trim0 1k
 
 * BLOCKS

@@ -29,15 +29,15 @@ CPD pd 0 2p
 IDARK pd 0 2.5p
 
 * TRIM CODE
-* 0000 gives the untrimmed packet.
-.param code3=0 code2=0 code1=0 code0=0
-VTRIM3 trim3_source 0 {code3*vdd}
+* Code 0 (0000) gives the untrimmed packet.
+.param code=0
+VTRIM3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 RTRIM3 trim3_source trim3 1k
-VTRIM2 trim2_source 0 {code2*vdd}
+VTRIM2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 RTRIM2 trim2_source trim2 1k
-VTRIM1 trim1_source 0 {code1*vdd}
+VTRIM1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 RTRIM1 trim1_source trim1 1k
-VTRIM0 trim0_source 0 {code0*vdd}
+VTRIM0 trim0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 RTRIM0 trim0_source trim0 1k
 
 * BLOCKS

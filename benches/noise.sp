@@ -1,4 +1,4 @@
-noise: photocurrent-referred noise of the integrator in its integrating phase, plus the DAC's sampled kT/C
+noise: estimate of the photocurrent-referred noise, from the integrator in its integrating phase, the OTA noise that the DAC samples and the DAC's kT/C
 
 * SUPPLIES AND MASTER CURRENT
 VAVDD avdd_source 0 {vdd}
@@ -46,9 +46,23 @@ LSERVO servo pd 1e12
 
 .control
 set num_threads=1
+
+* IN-BAND OTA NOISE
 noise v(out) IPD dec 20 10 19.53k
-setplot noise2
-let ota_na = inoise_total * 1e9
+setplot const
+let ota_na = noise2.inoise_total * 1e9
+
+* SAMPLED OTA NOISE
+* Plate B leaves Cdac x v(pd) on the summing node at the end of every phase 2, a
+* white charge sequence at 5 MHz that folds into the band like kT/C. ngspice has no
+* periodic noise analysis, so this is an estimate. The integration starts at 2.5 MHz,
+* half the clock, because noise below it is sampled without folding and its in-band
+* part is already in ota_na. The switch noise at the node is kept as well, so the
+* figure errs high.
+noise v(pd) IPD dec 50 2.5meg 10g
+setplot const
+let sampled_v = noise4.onoise_total
+let sampled_ota_na = 1.2e-12 * sampled_v * sqrt(2 * 19.53e3 * 5e6) * 1e9
 
 * DAC SAMPLED KT/C
 * Each cycle samples Cdac twice (grounded in phase 1, onto the summing node in
@@ -56,8 +70,9 @@ let ota_na = inoise_total * 1e9
 * It is taken at 85 C at every corner.
 let ktc_charge = sqrt(2 * 1.380649e-23 * 358.15 * 1.2e-12)
 let ktc_na = ktc_charge * sqrt(2 * 19.53e3 * 5e6) * 1e9
-let total = sqrt(ota_na^2 + ktc_na^2)
+let total = sqrt(ota_na^2 + sampled_ota_na^2 + ktc_na^2)
 echo "ota_na = $&ota_na"
+echo "sampled_ota_na = $&sampled_ota_na"
 echo "ktc_na = $&ktc_na"
 echo "inband_na = $&total"
 .endc

@@ -1,4 +1,4 @@
-pd_bias: photodiode node at the end of each integrating phase, and the analog supply current
+pd_bias: photodiode node at the end of each integrating phase, dark ones-density by residual charge, and the analog supply current
 .include ../cells/cahlux.spice
 .include whole_circuit.inc
 
@@ -16,7 +16,7 @@ IPD pd 0 pwl(0 0 26010n 0 26011n 5u)
 
 .control
 set num_threads=1
-save pd bs vavdd#branch
+save pd xdut.out bs vavdd#branch
 tran 5n 52.21u
 
 * SUPPLY CURRENT
@@ -28,20 +28,23 @@ let supply_light = -ilight
 echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
 
 * SCHEDULE
+* step_v is Cdac/Cint x vref, as in modulator_dc.
 echo "period 2e-07" > pd_bias.schedule
 echo "first_edge 1e-08" >> pd_bias.schedule
 echo "settle_cycles 10" >> pd_bias.schedule
 echo "count_cycles 120" >> pd_bias.schedule
 echo "levels 0 5e-6" >> pd_bias.schedule
+echo "step_v 0.3" >> pd_bias.schedule
 echo "sample_lead 5e-9" >> pd_bias.schedule
 echo "threshold 0.8" >> pd_bias.schedule
 
 * RECORD
-linearize pd bs
+linearize pd xdut.out bs
 let pd = v(pd)
+let out = v(xdut.out)
 let bs = v(bs)
 set wr_singlescale
 set wr_vecnames
-wrdata pd_bias.dat pd bs
+wrdata pd_bias.dat pd out bs
 .endc
 .end

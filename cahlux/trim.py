@@ -65,7 +65,6 @@ def photocurrent(count):
 
 def deck(code, count):
     stop = FIRST_EDGE + len(LEVELS) * (SETTLE_CYCLES + count) * PERIOD + PERIOD
-    bits = "\n".join(f"alterparam code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
     return f"""trim run at code {code:04b}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -81,16 +80,20 @@ IPD pd 0 {photocurrent(count)}
 
 .control
 set num_threads=1
-{bits}
+alterparam code={code}
 reset
-save xdut.out bs
+save xdut.out bs trim3 trim2 trim1 trim0
 tran 5n {stop:.6g}
-linearize xdut.out bs
+linearize xdut.out bs trim3 trim2 trim1 trim0
 let out = v(xdut.out)
 let bs = v(bs)
+let trim3 = v(trim3)
+let trim2 = v(trim2)
+let trim1 = v(trim1)
+let trim0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata code{code:02d}_{count}.dat out bs
+wrdata code{code:02d}_{count}.dat out bs trim3 trim2 trim1 trim0
 .endc
 .end
 """
@@ -106,7 +109,13 @@ def transfer(folder, code, count):
     if status != 0:
         raise RecordError(f"ngspice failed at code {code:04b}, see {name}.log")
 
-    time, waves = read_waveforms(folder / f"{name}.dat", ["out", "bs"])
+    inputs = [f"trim{bit}" for bit in (3, 2, 1, 0)]
+    time, waves = read_waveforms(folder / f"{name}.dat", ["out", "bs"] + inputs)
+    half_supply = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    applied = sum(int(waves[f"trim{bit}"][-1] > half_supply) << bit for bit in range(4))
+    if applied != code:
+        raise RecordError(f"the run at code {code:04b} saw trim inputs {applied:04b}")
+
     plan = schedule(count)
     plan["step_v"] = [float(os.environ.get("SIGNOFF_VREF", "1.0"))
                       * (BASE_FF + STEP_FF * weight(code)) / CINT_FF]

@@ -3,16 +3,28 @@ import pytest
 
 from cahlux import pdbias
 from cahlux.records import RecordError
+from synthetic import VTH, modulator_record, schedule_text
 
 PERIOD = 200e-9
 GRID = 5e-9
 FIRST_EDGE = 10e-9
+PEDESTAL = 0.036e-6  # 0.6% of the 6 uA full scale
+
+
+def write_pd_bias(folder, time, pd, out, bits, supplies, schedule):
+    with open(folder / "pd_bias.dat", "w") as handle:
+        handle.write(" time            pd              out             bs\n")
+        for row in zip(time, pd, out, bits):
+            handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
+    (folder / "pd_bias.supply").write_text("iavdd " + " ".join(f"{x:.6e}" for x in supplies) + "\n")
+    (folder / "pd_bias.schedule").write_text(schedule)
 
 
 def write_bench(folder, pd_ends, supplies, settle=4, count=20, fire_every=(5, 2)):
     """pd sits at pd_ends[level] before every clock edge and kicks to 50 mV mid-cycle.
 
-    Level k fires a packet in every fire_every[k]-th cycle.
+    Level k fires a packet in every fire_every[k]-th cycle. The integrator output stays flat, so
+    the residual charge is zero and the density is the count of ones.
     """
     levels = len(pd_ends)
     cycles = levels * (settle + count) + 1
@@ -22,14 +34,17 @@ def write_bench(folder, pd_ends, supplies, settle=4, count=20, fire_every=(5, 2)
     phase = (time - FIRST_EDGE) % PERIOD
     pd = np.where(np.abs(phase - PERIOD / 2) < 20e-9, 0.05, np.array(pd_ends)[level])
     bits = 1.8 * (cycle % np.array(fire_every)[level] == 0)
-    with open(folder / "pd_bias.dat", "w") as handle:
-        handle.write(" time            pd              bs\n")
-        for row in zip(time, pd, bits):
-            handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
-    (folder / "pd_bias.supply").write_text("iavdd " + " ".join(f"{x:.6e}" for x in supplies) + "\n")
-    (folder / "pd_bias.schedule").write_text(
-        f"period {PERIOD}\nfirst_edge {FIRST_EDGE}\nsettle_cycles {settle}\ncount_cycles {count}\n"
-        f"levels " + " ".join(f"{k}e-6" for k in range(levels)) + "\nsample_lead 5e-9\nthreshold 0.8\n")
+    out = np.full_like(time, VTH)
+    write_pd_bias(folder, time, pd, out, bits, supplies,
+                  schedule_text([k * 1e-6 for k in range(levels)], settle=settle, count=count,
+                                first_edge=FIRST_EDGE))
+
+
+def write_ideal_loop(folder, start):
+    currents = [0, 5e-6]
+    time, out, bits = modulator_record(currents, extra={0: PEDESTAL}, start=start)
+    write_pd_bias(folder, time, np.full_like(time, -0.003), out, bits, (0.2e-3, 0.23e-3),
+                  schedule_text(currents))
 
 
 @pytest.mark.parametrize("pd_ends, supplies", [((-0.003, -0.007), (0.4e-3, 0.5e-3)),
@@ -91,4 +106,41 @@ def test_parked_loop_reads_zero_ones(tmp_path):
     levels = pdbias.measure(tmp_path, "pd_bias")
     # cycle 0 precedes the counted window, so a parked loop counts nothing
     assert levels[0]["ones"] == 0
-    assert levels[1]["ones"] == pytest.approx(0.5)
+    assert levels[0]["density"] == 0
+    assert levels[1]["density"] == pytest.approx(0.5)
+
+
+# 0.6% is 0.72 of a packet in 120 cycles. The higher start fires once and leaves a negative
+# residual, the lower one never fires and leaves a positive residual.
+@pytest.mark.parametrize("start, ones", [(VTH - 0.1, 1), (VTH - 0.25, 0)])
+def test_fractional_dark_density_is_read(tmp_path, capsys, monkeypatch, start, ones):
+    write_ideal_loop(tmp_path, start)
+    levels = pdbias.measure(tmp_path, "pd_bias")
+    assert levels[0]["ones"] == ones
+    assert 100 * levels[0]["density"] == pytest.approx(0.6, abs=0.02)
+    assert levels[1]["density"] == pytest.approx(5 / 6, abs=1e-3)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pdbias.main(["pdbias", "pd_bias"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["dark_ones_pct"]) == pytest.approx(0.6, abs=0.02)
+    assert float(printed["deviation_mv"]) == pytest.approx(3.0)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_ideal_loop(tmp_path, VTH - 0.1)
+    record = tmp_path / "pd_bias.dat"
+    lines = record.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        pdbias.measure(tmp_path, "pd_bias")
+
+
+def test_schedule_without_packet_step_fails(tmp_path):
+    write_ideal_loop(tmp_path, VTH - 0.1)
+    schedule = tmp_path / "pd_bias.schedule"
+    schedule.write_text("".join(line + "\n" for line in schedule.read_text().splitlines()
+                                if not line.startswith("step_v")))
+    with pytest.raises(RecordError):
+        pdbias.measure(tmp_path, "pd_bias")

@@ -62,15 +62,35 @@ corner is given, with the typical value beside it.
 | input range | at least 5.1 uA | 5.24 uA | fast | 6.00 uA |
 | photodiode node, five mismatch samples | at most 20 mV | 7.73 mV | tt sample 1 | |
 | photodiode node, every corner (project row) | at most 20 mV | 7.77 mV | fast | 6.94 mV |
-| ones-density in the dark, samples and corners (project rows) | at least 0.25% | 0.83% | tt | 0.83% |
+| ones-density in the dark, samples and corners (project rows) | at least 0.25% | 0.87% | slow | 1.03% |
 | analog supply current | at most 1.0 mA | | | 0.226 mA |
 | start-up after the supply ramp | at most 100 us | 56.6 us | slow | 31.8 us |
 | non-overlap gaps (project rows) | 2 to 6 ns | 2.29 to 4.55 ns | fast, slow | 2.95 to 2.99 ns |
 | early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
 | phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.31 ns | slow | 0.27 ns |
 | lowest plate-B voltage (project row) | at least -300 mV | -44 mV | fast | -37 mV |
-| input noise (stretch, estimate from .noise plus kT/C) | at most 0.5 nA rms | 0.048 nA | tt | 0.048 nA |
+| input noise (stretch, estimate from .noise, sampled OTA noise and kT/C) | at most 0.5 nA rms | 0.088 nA | fast | 0.083 nA |
 | settling at 10 MHz (stretch) | at most 40 ns | 39.8 ns | slow | 39.2 ns |
+
+The dark and noise rows come from later runs on the schematic, `signoff sim
+signoff/cahlux.toml pd_bias` and `signoff sim signoff/cahlux.toml noise`, at the
+same corners and samples. In these runs the dark ones-density is read from the
+residual integrator charge, as in `modulator_dc`, so it resolves the pedestal
+below one packet in the 120 counted cycles.
+
+The input noise is an estimate, because ngspice has no periodic noise analysis.
+With the integrator held in phase 2, `.noise` gives the OTA noise in the band
+and the summing-node noise from 2.5 MHz to 10 GHz. Cdac samples the summing
+node at the end of every phase 2, and that charge, like the kT/C of Cdac,
+folds into the band as a white sequence at 5 MHz. The three terms add in
+root-sum-square.
+
+| noise term | figure | tt |
+|---|---|---|
+| OTA noise in the band | `ota_na` | 0.005 nA |
+| OTA noise sampled by Cdac | `sampled_ota_na` | 0.068 nA |
+| kT/C of Cdac, taken at 85 C | `ktc_na` | 0.048 nA |
+| root-sum-square | `inband_na` | 0.083 nA |
 
 The rows that the specification sets on the extracted core are met on the
 schematic only, because the core is not drawn yet. The SNDR row and the model
@@ -95,6 +115,7 @@ make test       # tests of the measurement code
 
 `make convert` prints the ones-density of each level, counted with the
 residual integrator charge, then the best-fit full scale, range and linearity.
+The run is kept in `build/convert`.
 `make tables` regenerates the gm/ID, switch and inverter-delay tables in
 `tables/` that the devices were sized from. CI runs `.ci/run`, which runs the
 tests, then `signoff run signoff/cahlux.toml`, and prints the pending list and
