@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 
-.PHONY: all test convert tables
+.PHONY: all test convert tables layout plots
 
 all: test
 
@@ -14,13 +14,24 @@ $(VENV)/stamp: requirements.txt
 test: $(VENV)/stamp
 	$(VPY) -m pytest -q tests
 
+# drawn integrator core, which every bench simulates extracted
+LAYOUT := build/gds/integrator.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(VENV)/stamp $(wildcard layout/*.py)
+	$(VPY) layout/integrator.py --out $@
+
+plots: $(LAYOUT)
+	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png
+
 # whole circuit on transistors at typical: ones-density at five photocurrents
 # The post step's level lines land in its post.log, not on the terminal, so they
 # are printed from there after the run. A missing log or level line fails the target.
 CONVERT := build/convert
 CONVERT_LOG := $(CONVERT)/spec/modulator_dc/tt/post.log
 
-convert: $(VENV)/stamp
+convert: $(VENV)/stamp $(LAYOUT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/cahlux.toml modulator_dc --corner tt --out $(CONVERT); \
 	status=$$?; \
 	if ! grep -qs '^level ' $(CONVERT_LOG); then echo "convert: no level lines in $(CONVERT_LOG)" >&2; exit 1; fi; \
@@ -35,7 +46,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_h
 CROSSING_BENCHES := ota_loop dac_settle dac_packet comparator modulator_dc power_up
 
 .PHONY: crossings
-crossings: $(VENV)/stamp
+crossings: $(VENV)/stamp $(LAYOUT)
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 7 -n 2 sh -c \

@@ -19,6 +19,10 @@ cib avdd ibias 1p
 * PHOTODIODE
 cpd sum 0 2p
 
+* ROUTES OUTSIDE THE CORE
+cw_pad sum 0 0.1p $ summing node to the photodiode pad, estimate
+cw_comparator out 0 0.05p $ integrator output to the comparator, estimate
+
 * DATA
 * d changes 12 ns after each rising clock edge, a few ns after p1 rises at every corner, where
 * the latch output would move. Phase 2 of cycles 0 to 7 sees d = 0 0 0 0 1 1 0 0, so the two
@@ -53,7 +57,7 @@ xcomparator avdd 0 out vth p1 outp outn comparator
 
 .control
 set num_threads=1
-save v(level) v(out) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(clk) v(ah) v(ahb) v(al) v(alb) v(xintegrator.xdac.plate_b) v(xintegrator.xdac.plate_a) v(vref)
+save v(level) v(out) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(clk) v(ah) v(ahb) v(al) v(alb) v(xintegrator.xdac_plate_b) v(xintegrator.xdac_plate_a) v(vref)
 
 tran 20p 1700n 0 0.2n
 
@@ -88,7 +92,7 @@ set zero_charge = "$&zero_charge"
 set packet_step = "$&packet"
 
 * PLATE B
-meas tran plate_b_min min v(xintegrator.xdac.plate_b) from=100n to=1700n
+meas tran plate_b_min min v(xintegrator.xdac_plate_b) from=100n to=1700n
 
 * PHASE EDGES IN CYCLE 6 (CLOCK RISES AT 1250 NS)
 meas tran t_p2e_fall when v(p2e)=$&half fall=1 from=1240n
@@ -128,7 +132,7 @@ let margin_ah_al = t_al_rise - t_ah_fall
 * From ah crossing half supply until plate A is within 0.1% of vref.
 meas tran vref_level find v(vref) at=1240n
 let vref_near = vref_level*0.999
-meas tran t_plate_a when v(xintegrator.xdac.plate_a)=$&vref_near rise=1 from=1140n
+meas tran t_plate_a when v(xintegrator.xdac_plate_a)=$&vref_near rise=1 from=1140n
 let plate_a_settle = t_plate_a - t_ah_rise
 
 * CONDUCTION OVERLAP

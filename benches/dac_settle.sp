@@ -26,6 +26,10 @@ XDP d dbar_source dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * PHOTODIODE
 CPD pd 0 2p
+
+* ROUTES OUTSIDE THE CORE
+CW_PAD pd 0 0.1p $ summing node to the photodiode pad, estimate
+CW_COMPARATOR out 0 0.05p $ integrator output to the comparator, estimate
 IDARK pd 0 2.5p
 
 * TRIM CODE
@@ -55,7 +59,7 @@ XLATCH dvdd 0 outn outp q qb bs srlatch
 
 .control
 set num_threads=1
-save out p2e xint.xdac.plate_b xint.xdac.bit_a3 xint.xdac.bit_a2 xint.xdac.bit_a1 xint.xdac.bit_a0
+save out p2e xint.xdac_plate_b xint.xdac_bit_a3 xint.xdac_bit_a2 xint.xdac_bit_a1 xint.xdac_bit_a0
 tran 0.1n 260n
 
 * NORMAL PHASE 2
@@ -65,11 +69,11 @@ meas tran t_stop when v(p2e)=$&half fall=1 from=150n
 let t_final = t_stop - 1n
 meas tran out_before find v(out) at=$&t_start
 meas tran out_final find v(out) at=$&t_final
-meas tran plate_b_min min v(xint.xdac.plate_b) from=0 to=260n
-meas tran bit_a3 find v(xint.xdac.bit_a3) at=$&t_stop
-meas tran bit_a2 find v(xint.xdac.bit_a2) at=$&t_stop
-meas tran bit_a1 find v(xint.xdac.bit_a1) at=$&t_stop
-meas tran bit_a0 find v(xint.xdac.bit_a0) at=$&t_stop
+meas tran plate_b_min min v(xint.xdac_plate_b) from=0 to=260n
+meas tran bit_a3 find v(xint.xdac_bit_a3) at=$&t_stop
+meas tran bit_a2 find v(xint.xdac_bit_a2) at=$&t_stop
+meas tran bit_a1 find v(xint.xdac_bit_a1) at=$&t_stop
+meas tran bit_a0 find v(xint.xdac_bit_a0) at=$&t_stop
 set start = $&t_start
 set final = $&t_final
 set before = $&out_before

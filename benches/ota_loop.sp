@@ -46,6 +46,10 @@ rtq0 tq0 vss 1k
 * PHOTODIODE
 cphotodiode pd vss 2p
 
+* ROUTES OUTSIDE THE CORE
+cw_pad pd vss 0.1p $ summing node to the photodiode pad, estimate
+cw_comparator out vss 0.05p $ integrator output to the comparator, estimate
+
 * LOOP BREAK AND DC SERVO
 * The summing node holds only capacitors at DC, so a 1 GH inductor with a level
 * shift closes the DC loop and parks the output at vshift. Above 100 Hz it is open.
@@ -56,7 +60,7 @@ lservo servo pd 1g
 
 .control
 set num_threads=1
-save v(pd) v(inn) v(out) vinj#branch v(vth) v(supply) v(avdd) v(avddota) v(xintegrator.xota.folda) v(xintegrator.xota.foldb)
+save v(pd) v(inn) v(out) vinj#branch v(vth) v(supply) v(avdd) v(avddota) v(xintegrator.xota_folda) v(xintegrator.xota_foldb)
 
 * OPERATING POINT
 op
@@ -93,8 +97,8 @@ foreach phase 1 2
     alter vshift dc = $levelvalue
 
     op
-    let folda = v(xintegrator.xota.folda)
-    let foldb = v(xintegrator.xota.foldb)
+    let folda = v(xintegrator.xota_folda)
+    let foldb = v(xintegrator.xota_foldb)
     set foldavalue = "$&folda"
     set foldbvalue = "$&foldb"
     if folda < $foldworst

@@ -71,8 +71,4 @@ XMpvrefp pedestal_a p1b vref avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29
 XMpgndn pedestal_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 kohm with 12 fF
 XMpgndp pedestal_a p2b vss avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* WIRING
-cw_plate_b plate_b vss 10f $ wire estimate
-cw_plate_a plate_a vss 20f $ wire estimate
-
 .ends dac

@@ -33,7 +33,4 @@ XCINT18 pd out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCINT19 pd out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCINT20 pd out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* WIRE ESTIMATES
-CW_SUM pd vss 0.2p $ summing-node routing and top plates to the photodiode pad
-CW_OUT out vss 0.1p $ Cint bottom plates over substrate and routing to the comparator
 .ends integrator

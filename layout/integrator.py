@@ -1,0 +1,158 @@
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from capacitors import draw_capacitors
+from devices import label, rect, snap, via
+from ota import draw_ota
+from switches import draw_switches
+
+# FLOORPLAN
+# The DAC switches sit under the capacitor array and the OTA above it. Supplies come
+# up two met2 trunks on the west side, and the summing node goes round the east side.
+VSS_TRUNK = (1.0, 3.0)
+AVDD_TRUNK = (4.0, 6.0)
+ARRAY_X = 8.0
+SWITCHES_X = ARRAY_X + 12.1     # plate_a of the switches right under that of the array
+ARRAY_Y = 31.0
+OTA_GAP = 5.0
+OTA_X = ARRAY_X + 14.0          # out leaves the OTA west of the array's out pad
+EAST_TRUNK = 2.0                # array edge to the summing-node trunk
+TRUNK = 1.0
+
+# The plate nets cross between the switches and the array on met2 tracks, met3 up and
+# down. Nets on lower tracks leave the switches further right, so no two met3 legs meet.
+TRACK = 0.6
+TRACK_PITCH = 1.2
+FIRST_TRACK = 23.0
+TRACKS = ["sum", "pedestal_a", "bit_a0", "bit_a2", "bit_a1", "bit_a3"]
+
+
+def shifted(ports, dx, dy):
+    return {net: [(layer, snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy))
+                  for layer, x0, y0, x1, y1 in pieces] for net, pieces in ports.items()}
+
+
+def place(cell, child, x, y, ports):
+    child.remove(*child.labels)
+    cell.add(gdstk.Reference(child, (x, y)))
+    return shifted(ports, x, y)
+
+
+def draw_integrator(library):
+    cell = library.new_cell("integrator")
+    ota_cell, ota_ports = draw_ota(library)
+    array_cell, array_ports = draw_capacitors(library)
+    switch_cell, switch_ports = draw_switches(library)
+
+    (_, _), (_, array_height) = array_cell.bounding_box()
+    (_, _), (array_width, _) = array_cell.bounding_box()
+    ota_y = snap(ARRAY_Y + array_height + OTA_GAP)
+    ota = place(cell, ota_cell, OTA_X, ota_y, ota_ports)
+    array = place(cell, array_cell, ARRAY_X, ARRAY_Y, array_ports)
+    switches = place(cell, switch_cell, SWITCHES_X, 0, switch_ports)
+    pins = {}
+
+    # PLATE NETS
+    top = switches["plate_a"][0][4]
+    _, x0, _, x1, _ = switches["plate_a"][0]
+    rect(cell, "met3", x0, top, x1, ARRAY_Y)
+
+    # plate_b joins the array on met4, over the summing-node leg
+    _, x0, _, x1, _ = switches["plate_b"][0]
+    _, bx0, by0, bx1, _ = array["plate_b"][0]
+    via(cell, x0, top, x1, top + 1.5, "met3", "met4")
+    rect(cell, "met4", x0, top, bx1, top + 1.5)
+    rect(cell, "met4", bx0, top, bx1, by0)
+
+    east = snap(ARRAY_X + array_width + EAST_TRUNK)
+    for index, net in enumerate(TRACKS):
+        y0 = snap(FIRST_TRACK + index * TRACK_PITCH - TRACK / 2)
+        y1 = snap(y0 + TRACK)
+        _, sx0, _, sx1, _ = switches[net][0]
+        rect(cell, "met3", sx0, top, sx1, y1)
+        via(cell, sx0, y0, sx1, y1, "met2", "met3")
+        if net == "sum":
+            rect(cell, "met2", sx0, y0, east + TRUNK, y1)
+            via(cell, east, y0, east + TRUNK, y1, "met2", "met4")
+            continue
+        _, ax0, ay0, ax1, _ = array[net][0]
+        rect(cell, "met2", min(sx0, ax0), y0, max(sx1, ax1), y1)
+        via(cell, ax0, y0, ax1, y1, "met2", "met3")
+        rect(cell, "met3", ax0, y0, ax1, ay0)
+
+    # SUMMING NODE
+    array_top = snap(ARRAY_Y + array_height)
+    _, px0, _, px1, _ = array["pd"][0]
+    rect(cell, "met4", east, FIRST_TRACK - TRACK / 2, east + TRUNK, array_top + 2.0)
+    rect(cell, "met4", px0, array_top + 1.0, east + TRUNK, array_top + 2.0)
+    rect(cell, "met4", px0, array_top, px1, array_top + 2.0)
+    pins["pd"] = [("met4", east, array_top - 10.0, snap(east + TRUNK), array_top - 9.0)]
+
+    # OTA OUTPUT
+    _, ox0, oy0, ox1, oy1 = ota["out"][0]
+    _, ax0, _, ax1, ay1 = array["out"][0]
+    rect(cell, "met2", ox0, oy0, ax1, oy1)
+    via(cell, ax0, oy0, ax1, oy1, "met2", "met3")
+    rect(cell, "met3", ax0, ay1, ax1, oy1)
+    pins["out"] = [("met3", ax0, snap(ay1 + 2.0), ax1, snap(ay1 + 3.0))]
+
+    # OTA INPUTS AND BIASES
+    for net in ("inp", "inn", "vbp", "vbpc", "vbn", "vbnc"):
+        _, x0, y0, x1, y1 = ota[net][0]
+        rect(cell, "met1", 0, y0, x1, y1)
+        pins[net] = [("met1", 0, y0, 1.0, y1)]
+
+    # SUPPLIES
+    _, _, vss_y0, _, vss_y1 = switches["vss"][0]
+    _, _, ota_vss_y0, _, ota_vss_y1 = ota["vss"][0]
+    rect(cell, "met2", VSS_TRUNK[0], vss_y0, VSS_TRUNK[1], ota_vss_y1)
+    for _, x0, y0, x1, y1 in (switches["vss"][0], ota["vss"][0]):
+        rect(cell, "met1", VSS_TRUNK[0], y0, x0, y1)
+        via(cell, VSS_TRUNK[0], y0, VSS_TRUNK[1], y1, "met1", "met2")
+    _, x0, y0, x1, y1 = array["vss"][0]
+    rect(cell, "met3", VSS_TRUNK[0], y0, x1, y1)
+    via(cell, VSS_TRUNK[0], y0, VSS_TRUNK[1], y1, "met2", "met3")
+    pins["vss"] = [("met2", VSS_TRUNK[0], snap(vss_y1 + 5.0), VSS_TRUNK[1], snap(vss_y1 + 6.0))]
+
+    _, _, avdd_y0, _, _ = switches["avdd"][0]
+    _, _, _, _, ota_avdd_y1 = ota["avdd"][0]
+    rect(cell, "met2", AVDD_TRUNK[0], avdd_y0, AVDD_TRUNK[1], ota_avdd_y1)
+    for _, x0, y0, x1, y1 in (switches["avdd"][0], ota["avdd"][0]):
+        rect(cell, "met1", AVDD_TRUNK[0], y0, x0, y1)
+        via(cell, AVDD_TRUNK[0], y0, AVDD_TRUNK[1], y1, "met1", "met2")
+    pins["avdd"] = [("met2", AVDD_TRUNK[0], snap(avdd_y0 + 5.0), AVDD_TRUNK[1], snap(avdd_y0 + 6.0))]
+
+    _, x0, y0, x1, y1 = switches["dvdd"][0]
+    rect(cell, "met1", 0, y0, x0, y1)
+    pins["dvdd"] = [("met1", 0, y0, 1.0, y1)]
+
+    # CONTROLS
+    for net in ("p1e", "p2e", "p1", "p1b", "p2", "p2b", "ah", "ahb", "al", "alb",
+                "tq3", "tq2", "tq1", "tq0", "vref"):
+        pins[net] = switches[net]
+
+    for net, pieces in pins.items():
+        for layer, x0, y0, x1, y1 in pieces:
+            label(cell, layer, net, x0, y0, x1, y1)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds/integrator.gds")
+    args = parser.parse_args()
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = draw_integrator(library)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"integrator: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
