@@ -162,3 +162,89 @@ No block stopped working and no row was missed at a crossing. The longest
 start-up (70.8 us) is at slow transistors with low capacitance, where eight
 packets fire during the supply ramp and the pedestal must then lift the output
 back to vth. It is the smallest margin found, 29 us to the 100 us limit.
+
+Trim codes
+----------
+
+The trim changes how much of Cdac follows plate A, so the packet, the plate-B
+kick and the load on the reference gate move with the code. We ran
+``dac_packet``, ``dac_settle`` and ``power_up`` once at the lowest packet
+(code 1110, 0.76 of the untrimmed packet) and at the highest (code 0001,
+1.02 of it), at slow, at fast and at the ``ss_passives_low`` crossing. These
+runs were made on the schematic, before the core was drawn, with
+``signoff sim signoff/cahlux.toml dac_packet dac_settle power_up --corner slow,fast --at code=1,14``
+and the same benches in ``sweeps/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow 0001
+     - slow 1110
+     - fast 0001
+     - fast 1110
+     - ``ss_passives_low`` 0001
+     - ``ss_passives_low`` 1110
+   * - packet settling (ns)
+     - at most 80
+     - 40.5
+     - 37.1
+     - 38.8
+     - 37.3
+     - 34.5
+     - 32.2
+   * - packet step at the output (V)
+     -
+     - 0.306
+     - 0.228
+     - 0.307
+     - 0.230
+     - 0.306
+     - 0.229
+   * - lowest bit plate switched in, at the fall of p2e (V)
+     -
+     - 0.990
+     - switched out
+     - 0.990
+     - switched out
+     - 0.990
+     - switched out
+   * - lowest plate B over packets and zeros (mV)
+     - at least -300
+     - -26
+     - -18
+     - -37
+     - -37
+     - -26
+     - -19
+   * - shortest non-overlap gap (ns)
+     - at least 2
+     - 4.40
+     - 4.40
+     - 2.29
+     - 2.29
+     - 4.40
+     - 4.40
+   * - early-phase order margin (ns)
+     - at least 0.2
+     - 0.79
+     - 0.79
+     - 0.41
+     - 0.41
+     - 0.79
+     - 0.79
+   * - start-up (us)
+     - at most 100
+     - 54.0
+     - 51.0
+     - 30.0
+     - 40.4
+     - 67.4
+     - 61.2
+
+Every bit plate that is switched in reaches at least 0.989 V at the fall of
+p2e (vref is 1.0 V behind 50 ohm), and every bit switched out stays within
+10 mV of ground. No code broke the plate-B floor, the phase order, settling or
+start-up, so nothing had to be mended. The stretch row for a 10 MHz clock
+(40 ns) is missed by 0.5 ns at slow with code 0001.
