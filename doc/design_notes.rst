@@ -72,3 +72,38 @@ Whole circuit
   ``.ic``, the summing node floats in the operating point and started at
   -61 mV in ``dac_settle`` at tt, so the output jumped by 0.12 V once the loop closed. The benches now
   set the summing node to 0 V as well.
+
+Full-scale trim
+---------------
+
+- **Trim search read the wrong codes.** The first ``trim`` runs at tt set the
+  code bits with one ``alterparam`` line holding four assignments. ngspice
+  applied only the first, so the searched full scales barely moved between
+  codes (5.21 to 5.22 uA). A later run, after the bits became one ``code``
+  parameter, set names that no longer existed, and ngspice went on at code 0
+  without an error. The benches now take a single ``code`` parameter, the
+  search sets it with one ``alterparam``, and ``cahlux.trim`` fails a run whose
+  recorded trim inputs differ from the code it asked for.
+- **Measures lost across the long phase 2.** The second transient of
+  ``dac_settle`` opens a new plot, which drops the first run's measures, so the
+  settling search found nothing. The values needed later are kept as control
+  variables.
+
+Drawn core
+----------
+
+- **Extraction added 4.7% to every MIM capacitor.** With full met4 squares
+  over the top plates, Magic counted the met4-over-met3 overlap inside each
+  capm as wiring between the two plates (43.5 fF on 913.8 fF of Cdac base,
+  ``signoff extract`` of the array alone). The capm shields that overlap, but
+  the packet, and with it the full scale, would have read 4.7% high on the
+  extracted core against a 3% row. The met4 now touches each unit only at a
+  via3 pad in one corner and runs in the channels, which leaves 0.3 to 0.9% of
+  each group as wiring.
+- **Integrating units cut off by the inner dummies.** With the two inner
+  dummies beside the centre, their vss wires and the DAC band fenced ten Cint
+  units into two groups and LVS failed. The inner dummies sit at the corners
+  of the anti-diagonal, where they strap straight to the ring.
+- **Unused OTA port.** LVS refuses a port without a label on a drawn shape, and
+  the OTA leaves ``vbn`` unused. ``vbn`` is a short floating met1 piece at the
+  OTA's edge, labelled and routed to the core's edge.

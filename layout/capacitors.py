@@ -1,9 +1,8 @@
-from pathlib import Path
-
 import gdstk
 
+from devices import write_cell
+
 LAYERS = {"met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
-TEXTS = {"met3": (70, 5), "met4": (71, 5)}
 GRID = 0.005
 
 # MIM AND VIA3 RULES
@@ -111,14 +110,8 @@ def contact(cell, vias, reach):
          max(x1 + VIA_IN_PAD, rx1), max(y1 + VIA_IN_PAD, ry1))
 
 
-def label(cell, layer, text, x, y):
-    number, kind = TEXTS[layer]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-
 def port(cell, ports, net, layer, x0, y0, x1, y1):
     rect(cell, layer, x0, y0, x1, y1)
-    label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
     ports.setdefault(net, []).append((layer, snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
@@ -318,8 +311,4 @@ def draw_capacitors(library):
 
 
 if __name__ == "__main__":
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    draw_capacitors(library)
-    target = Path(__file__).resolve().parent.parent / "build" / "gds" / "caparray.gds"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(target)
+    write_cell(draw_capacitors)

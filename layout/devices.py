@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import gdstk
 
@@ -216,3 +217,17 @@ def mos(cell, model, x, y, w, l, nf=1, gate="top", sd=0.5):
     """Draws a transistor of total width w in nf fingers with its gate contacted on one side, as (Mos, gate met1)."""
     device = Mos(cell, model, x, y, w / nf, l, nf, sd)
     return device, device.bar(side=gate)
+
+
+def write_cell(draw):
+    """Draws one cell in a library of its own, labels its ports and writes it to build/gds."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell, ports = draw(library)
+    for name, pieces in ports.items():
+        for layer, x0, y0, x1, y1 in pieces:
+            label(cell, layer, name, x0, y0, x1, y1)
+    out = Path(__file__).resolve().parent.parent / "build" / "gds" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, written to {out}")

@@ -36,7 +36,6 @@ def shifted(ports, dx, dy):
 
 
 def place(cell, child, x, y, ports):
-    child.remove(*child.labels)
     cell.add(gdstk.Reference(child, (x, y)))
     return shifted(ports, x, y)
 
@@ -106,24 +105,17 @@ def draw_integrator(library):
         pins[net] = [("met1", 0, y0, 1.0, y1)]
 
     # SUPPLIES
-    _, _, vss_y0, _, vss_y1 = switches["vss"][0]
-    _, _, ota_vss_y0, _, ota_vss_y1 = ota["vss"][0]
-    rect(cell, "met2", VSS_TRUNK[0], vss_y0, VSS_TRUNK[1], ota_vss_y1)
-    for _, x0, y0, x1, y1 in (switches["vss"][0], ota["vss"][0]):
-        rect(cell, "met1", VSS_TRUNK[0], y0, x0, y1)
-        via(cell, VSS_TRUNK[0], y0, VSS_TRUNK[1], y1, "met1", "met2")
+    for net, (left, right) in (("vss", VSS_TRUNK), ("avdd", AVDD_TRUNK)):
+        low, high = switches[net][0], ota[net][0]
+        rect(cell, "met2", left, low[2], right, high[4])
+        for _, x0, y0, x1, y1 in (low, high):
+            rect(cell, "met1", left, y0, x0, y1)
+            via(cell, left, y0, right, y1, "met1", "met2")
+        pins[net] = [("met2", left, snap(low[4] + 5.0), right, snap(low[4] + 6.0))]
+
     _, x0, y0, x1, y1 = array["vss"][0]
     rect(cell, "met3", VSS_TRUNK[0], y0, x1, y1)
     via(cell, VSS_TRUNK[0], y0, VSS_TRUNK[1], y1, "met2", "met3")
-    pins["vss"] = [("met2", VSS_TRUNK[0], snap(vss_y1 + 5.0), VSS_TRUNK[1], snap(vss_y1 + 6.0))]
-
-    _, _, avdd_y0, _, _ = switches["avdd"][0]
-    _, _, _, _, ota_avdd_y1 = ota["avdd"][0]
-    rect(cell, "met2", AVDD_TRUNK[0], avdd_y0, AVDD_TRUNK[1], ota_avdd_y1)
-    for _, x0, y0, x1, y1 in (switches["avdd"][0], ota["avdd"][0]):
-        rect(cell, "met1", AVDD_TRUNK[0], y0, x0, y1)
-        via(cell, AVDD_TRUNK[0], y0, AVDD_TRUNK[1], y1, "met1", "met2")
-    pins["avdd"] = [("met2", AVDD_TRUNK[0], snap(avdd_y0 + 5.0), AVDD_TRUNK[1], snap(avdd_y0 + 6.0))]
 
     _, x0, y0, x1, y1 = switches["dvdd"][0]
     rect(cell, "met1", 0, y0, x0, y1)

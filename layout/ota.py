@@ -1,9 +1,4 @@
-import sys
-from pathlib import Path
-
-import gdstk
-
-from devices import MODELS, TAP, IMPLANT, Mos, cuts, gate_bar, label, rect, snap, tap, via
+from devices import MODELS, TAP, IMPLANT, Mos, cuts, gate_bar, rect, write_cell, snap, tap, via
 
 # FLOORPLAN
 LEFT = 1.5          # rows start here, gate ports run out to x = 0
@@ -218,18 +213,5 @@ def draw_ota(library):
     return cell, ports
 
 
-def main():
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw_ota(library)
-    for name, pieces in ports.items():
-        for layer, x0, y0, x1, y1 in pieces:
-            label(cell, layer, name, x0, y0, x1, y1)
-    out = Path(__file__).resolve().parent.parent / "build" / "gds" / "ota.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"ota: {x1 - x0:.3f} x {y1 - y0:.3f} um, written to {out}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    write_cell(draw_ota)

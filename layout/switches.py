@@ -1,9 +1,4 @@
-import sys
-from pathlib import Path
-
-import gdstk
-
-from devices import IMPLANT, TAP, Mos, cuts, label, rect, snap, tap
+from devices import IMPLANT, TAP, Mos, cuts, rect, snap, tap, write_cell
 
 # FLOORPLAN
 LINE = 0.4             # control line on met2
@@ -374,18 +369,5 @@ def draw_switches(library):
     return cell, ports
 
 
-def main():
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw_switches(library)
-    for name, pieces in ports.items():
-        for layer, x0, y0, x1, y1 in pieces:
-            label(cell, layer, name, x0, y0, x1, y1)
-    out = Path(__file__).resolve().parent.parent / "build" / "gds" / "switches.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"switches: {x1 - x0:.3f} x {y1 - y0:.3f} um, written to {out}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    write_cell(draw_switches)

@@ -42,41 +42,91 @@ opposite way every cycle, keeps the loop regulating with the light off.
                                 ^------------------------------------------------------------------+
 ```
 
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `avdd` | supply | analog supply, 1.62 to 1.98 V |
+| `dvdd` | supply | clock generator, latch, DAC driver and trim selection |
+| `vss` | supply | ground and substrate |
+| `clk` | input | 5 MHz clock |
+| `vref` | input | 1.0 V reference that charges the DAC packet |
+| `ibias` | input | 10 uA master current into the bias block |
+| `pd` | analog | summing node, photodiode cathode (anode on the substrate) |
+| `bs` | output | bitstream, one decision a clock period |
+| `trim[3:0]` | input | static full-scale trim on `dvdd`, 0000 for the untrimmed packet |
+
+The SPICE subcircuits name the trim inputs `trim3` to `trim0`. Inside the
+core the retimed bits are `tq3` to `tq0`.
+
+## Full-scale trim
+
+A first-order loop turns tonal where the crest of the tone dwells near a
+simple fraction of the ones-density, so a fixed packet would miss the SNDR row
+for about 5% of the parts between the capacitor corners. The DAC therefore
+has a 4-bit trim of its packet. Three 9.85 um units and one 12.33 um square
+form a base of 0.76 of the untrimmed packet, and four binary squares (3.06,
+4.39, 6.27 and 8.93 um) add steps of 1.72%. The weight is `trim` xor 1110, so
+0000 gives the untrimmed 1.20 pF and the codes span 0.76 to 1.02 of it. A bit
+switched in follows plate A through a static gate with a low-threshold PMOS,
+and a bit switched out has its plate grounded. `dacdrive` passes each trim
+input through a latch that is transparent in phase 1 only, while plate B is
+grounded.
+
+The target full scale is 5.30 uA (window 5.22 to 5.38 uA), which puts the
+crest of a -3 dBFS tone midway between the 4/5 and 5/6 fractions. The `trim`
+bench finds the code from short whole-circuit runs at 0.5 and 4.5 uA: both
+ends of the range, then the predicted code and its neighbours, and the code
+closest to the target is run once more with 120 counted cycles a level. The
+rows stated before any trim (linearity, conversion gain, input range) are
+measured at 0000.
+
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire
-loads, no layout yet) in the run `signoff run signoff/cahlux.toml` at the
+Every figure below comes from the run `signoff run signoff/cahlux.toml` at the
 three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The worst
-corner is given, with the typical value beside it.
+-40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator
+core is simulated as extracted from its drawn layout (capacitance only), and
+the other blocks as schematics with estimated wire loads. The route from the
+summing node to the photodiode pad (0.1 pF) and from the integrator output to
+the comparator (0.05 pF) stay as estimates in the top cell. The worst corner
+is given, with the typical value beside it.
 
 | row | limit | worst | at | typical |
 |---|---|---|---|---|
 | OTA DC gain over the used output range | at least 60 dB | 66.9 dB | fast | 71.1 dB |
-| phase margin, integrating phase | at least 60 deg | 74.5 deg | fast | 76.1 deg |
-| phase margin, sampling phase | at least 45 deg | 56.1 deg | slow | 59.2 deg |
-| packet settling to 0.1% | at most 80 ns | 39.8 ns | slow | 39.2 ns |
-| comparator, 1 mV resolved | at most 10 ns | 2.48 ns | slow | 0.78 ns |
-| DC linearity, five levels | at most 1% FS | 0.016% FS | slow | 0.011% FS |
-| full scale at typical | 5.82 to 6.18 uA | | | 6.06 uA |
-| input range | at least 5.1 uA | 5.24 uA | fast | 6.00 uA |
-| photodiode node, five mismatch samples | at most 20 mV | 7.73 mV | tt sample 1 | |
-| photodiode node, every corner (project row) | at most 20 mV | 7.77 mV | fast | 6.94 mV |
-| ones-density in the dark, samples and corners (project rows) | at least 0.25% | 0.87% | slow | 1.03% |
-| analog supply current | at most 1.0 mA | | | 0.226 mA |
-| start-up after the supply ramp | at most 100 us | 56.6 us | slow | 31.8 us |
-| non-overlap gaps (project rows) | 2 to 6 ns | 2.29 to 4.55 ns | fast, slow | 2.95 to 2.99 ns |
+| phase margin, integrating phase | at least 60 deg | 72.7 deg | fast | 74.3 deg |
+| phase margin, sampling phase | at least 45 deg | 51.0 deg | slow | 55.5 deg |
+| packet settling to 0.1% | at most 80 ns | 37.2 ns | slow | 36.0 ns |
+| comparator, 1 mV resolved (schematic) | at most 10 ns | 2.48 ns | slow | 0.79 ns |
+| DC linearity, five levels, code 0000 | at most 1% FS | 0.022% FS | slow | 0.001% FS |
+| full scale at typical, code 0000 | 5.82 to 6.18 uA | | | 6.09 uA |
+| input range, code 0000 | at least 5.1 uA | 5.27 uA | fast | 6.03 uA |
+| trimmed full scale (project row) | 5.22 to 5.38 uA | 5.24 uA | slow | 5.26 uA |
+| trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.20 uA |
+| photodiode node, five mismatch samples | at most 20 mV | 7.15 mV | tt sample 2 | |
+| photodiode node, every corner (project row) | at most 20 mV | 7.98 mV | fast | 7.15 mV |
+| ones-density in the dark, five samples (project row) | at least 0.25% | 1.03% | tt sample 3 | |
+| ones-density in the dark, every corner (project row) | at least 0.25% | 0.91% | slow | 1.02% |
+| analog supply current | at most 1.0 mA | | | 0.225 mA |
+| start-up after the supply ramp | at most 100 us | 53.2 us | slow | 31.0 us |
+| non-overlap gaps (project rows) | 2 to 6 ns | 2.30 to 4.57 ns | fast, slow | 2.96 to 3.01 ns |
 | early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
-| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.31 ns | slow | 0.27 ns |
-| lowest plate-B voltage (project row) | at least -300 mV | -44 mV | fast | -37 mV |
-| input noise (stretch, estimate from .noise, sampled OTA noise and kT/C) | at most 0.5 nA rms | 0.088 nA | fast | 0.083 nA |
-| settling at 10 MHz (stretch) | at most 40 ns | 39.8 ns | slow | 39.2 ns |
+| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.35 ns | slow | 0.30 ns |
+| lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
+| input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
+| settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 36.0 ns |
 
-The dark and noise rows come from later runs on the schematic, `signoff sim
-signoff/cahlux.toml pd_bias` and `signoff sim signoff/cahlux.toml noise`, at the
-same corners and samples. In these runs the dark ones-density is read from the
-residual integrator charge, as in `modulator_dc`, so it resolves the pedestal
-below one packet in the 120 counted cycles.
+The trimmed codes were 1000 at tt, 1110 at slow and 0000 at fast. signoff's
+own table labels these rows "met on the schematic", because the blocks other
+than the core stay schematic. The integrator in every run is the extracted
+netlist, which each run folder's `cells.spice` opens with "integrator,
+extracted by Magic". The
+drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS in
+`signoff run signoff/integrator.toml`, whose own row holds the OTA gain of the
+extracted core with the bias block and comparator as load (66.9 dB at fast).
+The comparator, latch, clock generator and DAC driver are not drawn, so their
+rows come from their schematics.
 
 The input noise is an estimate, because ngspice has no periodic noise analysis.
 With the integrator held in phase 2, `.noise` gives the OTA noise in the band
@@ -88,20 +138,34 @@ root-sum-square.
 | noise term | figure | tt |
 |---|---|---|
 | OTA noise in the band | `ota_na` | 0.005 nA |
-| OTA noise sampled by Cdac | `sampled_ota_na` | 0.068 nA |
+| OTA noise sampled by Cdac | `sampled_ota_na` | 0.072 nA |
 | kT/C of Cdac, taken at 85 C | `ktc_na` | 0.048 nA |
-| root-sum-square | `inband_na` | 0.083 nA |
+| root-sum-square | `inband_na` | 0.087 nA |
 
-The rows that the specification sets on the extracted core are met on the
-schematic only, because the core is not drawn yet. The SNDR row and the model
-agreement need the real-number model, and the decimator rows need the
-decimator. All of these stand in `signoff/pending`, which also lists every part
-not built yet.
+The SNDR row and the model agreement need the real-number model, and the
+decimator rows need the decimator. These rows stand in `signoff/pending`,
+which also lists every part not built yet.
+
+## Drawn core
+
+The integrator core (OTA, Cint, Cdac with its trim squares, Cped and every DAC
+and trim switch) is drawn by the gdstk scripts in `layout/`. `make layout`
+writes `build/gds/integrator.gds`, and `make plots` draws
+`doc/integrator_layout.png` from it. The OTA input pair is interdigitated
+ABBAABBA with end dummies in its own n-well tied to the tail, and the sinks,
+sources and cascodes are placed as matched pairs. Cint and the three Cdac
+units share a 7 by 7 array of 9.85 um units with a common centroid and a ring
+of dummy units, and the base square, the trim squares and Cped sit in a row
+below it, mirrored about its axis. The DAC switches sit under the array and
+the OTA above it. The core is 104 by 257 um.
+
+![integrator layout](doc/integrator_layout.png)
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a
+machines, together with ngspice, Magic, netgen, KLayout and the sky130A PDK
+under `$PDK_ROOT`. Only a
 run whose last line reads SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
@@ -113,13 +177,14 @@ make convert    # whole circuit on transistors at typical, ones-density at five 
 make test       # tests of the measurement code
 ```
 
-`make convert` prints the ones-density of each level, counted with the
-residual integrator charge, then the best-fit full scale, range and linearity.
-The run is kept in `build/convert`.
+`make convert` builds the core's layout, then prints the ones-density of each
+level, counted with the residual integrator charge, and the best-fit full
+scale, range and linearity. The run is kept in `build/convert`.
 `make tables` regenerates the gm/ID, switch and inverter-delay tables in
 `tables/` that the devices were sized from. CI runs `.ci/run`, which runs the
-tests, then `signoff run signoff/cahlux.toml`, and prints the pending list and
-its own wall time.
+tests, builds the layout, then `signoff run signoff/integrator.toml` (DRC, LVS
+and the core's own row) and `signoff run signoff/cahlux.toml`, and prints the
+pending list and its own wall time.
 
 ## Layout of the repository
 
@@ -128,19 +193,24 @@ its own wall time.
 | `cells/` | one subcircuit a block: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
 | `benches/` | ngspice testbenches, one a row group, and the whole-circuit sources in `whole_circuit.inc` |
 | `cahlux/` | measurement code that the benches call after each run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | gdstk scripts of the drawn core: `devices` (MOS, taps, vias), `ota`, `capacitors`, `switches` and the top `integrator` |
+| `signoff/` | the sign-off configurations of the whole circuit and the drawn core, the locked limits and the pending list |
 | `tables/` | generated sizing tables |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `tools/` | generators of the sizing tables and the layout plot |
+| `doc/` | design review, design notes, crossing runs and the layout plot |
 
 ## Benches and run time
 
 The whole-circuit benches (`modulator_dc`, `pd_bias`, `power_up`) run about
 650 cycles each. The first typical run of `modulator_dc` took 3 min 27 s on one
-thread, about 0.32 s a cycle, against the 10-minute bound above which it would
-have been split into parallel runs of single levels. signoff runs benches and
-corners side by side. On 8 cores `.ci/run` in a clean clone took 376 s of wall
-time.
+thread, about 0.32 s a cycle on the schematic. With the extracted core it took
+5 min 50 s against 4 min 1 s for the schematic in a run made under a similar
+load on the machine, so the core costs about 1.45 times the schematic's time a
+cycle, inside the factor of two that the plan allows. signoff runs benches and
+corners side by side, and the `trim` bench runs its whole-circuit searches side
+by side on one thread each. On 8 cores `.ci/run` in a clean clone took
+CI_WALL s of wall time.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
