@@ -5,8 +5,10 @@ The sign-off corners pair slow transistors with the low supply, cold and high
 capacitance, and fast transistors with the high supply, hot and low
 capacitance. We ran the block benches and two whole-circuit benches once more at
 the crossings of those ranges, outside CI, with ``make crossings``
-(configuration ``sweeps/crossings.toml``). Every figure below comes from the
-schematic.
+(configuration ``sweeps/crossings.toml``). The figures of the results table
+come from that run with the integrator core extracted from its layout and the
+other blocks as schematics. The comparator has no layout, so its figure is a
+schematic one.
 
 .. list-table::
    :header-rows: 1
@@ -57,16 +59,16 @@ Results
      - 66.9
    * - phase margin, integrating (deg)
      - at least 60
-     - 75.5
-     - 75.0
-     - 72.4
-     - 78.0
+     - 73.5
+     - 73.2
+     - 70.3
+     - 76.1
    * - phase margin, sampling (deg)
      - at least 45
-     - 55.7
-     - 60.6
-     - 56.5
-     - 59.9
+     - 50.5
+     - 57.3
+     - 52.0
+     - 56.4
    * - vth (V)
      -
      - 0.781
@@ -75,93 +77,93 @@ Results
      - 0.724
    * - packet settling (ns)
      - at most 80
-     - 36.6
-     - 40.6
-     - 34.0
-     - 44.5
+     - 34.1
+     - 36.9
+     - 31.6
+     - 40.8
    * - lowest plate B in the settling bench (mV)
      -
-     - -29
-     - -34
-     - -38
-     - -41
+     - -20
+     - -25
+     - -23
+     - -31
    * - shortest non-overlap gap (ns)
      - at least 2
-     - 3.11
-     - 2.82
-     - 4.39
-     - 2.29
+     - 3.12
+     - 2.83
+     - 4.41
+     - 2.30
    * - longest non-overlap gap (ns)
      - at most 6
-     - 3.19
-     - 2.83
-     - 4.55
-     - 2.30
+     - 3.21
+     - 2.85
+     - 4.57
+     - 2.31
    * - early-phase order margin (ns)
      - at least 0.2
      - 0.55
      - 0.51
-     - 0.79
+     - 0.80
      - 0.41
    * - worst phase edge (ns)
      - at most 2
-     - 0.26
      - 0.29
      - 0.32
-     - 0.23
+     - 0.35
+     - 0.25
    * - lowest plate B over packets and zeros (mV)
      - at least -300
-     - -39
-     - -37
-     - -32
-     - -43
+     - -25
+     - -25
+     - -21
+     - -31
    * - pedestal (% of a packet)
      -
-     - 1.06
-     - 0.95
-     - 0.95
-     - 1.07
+     - 1.08
+     - 0.97
+     - 0.97
+     - 1.08
    * - comparator resolve (ns)
      - at most 10
      - 1.80
      - 0.57
      - 2.48
      - 0.50
-   * - DC linearity (% FS)
+   * - DC linearity, code 0000 (% FS)
      - at most 1
-     - 0.003
-     - 0.019
-     - 0.017
-     - 0.020
-   * - full scale (uA)
+     - 0.006
+     - 0.009
+     - 0.012
+     - 0.027
+   * - full scale, code 0000 (uA)
      -
-     - 6.88
-     - 5.29
-     - 5.27
-     - 6.89
-   * - input range (uA)
+     - 6.92
+     - 5.32
+     - 5.31
+     - 6.94
+   * - input range, code 0000 (uA)
      - at least 5.1
-     - 6.81
-     - 5.24
-     - 5.24
-     - 6.82
+     - 6.85
+     - 5.27
+     - 5.27
+     - 6.86
    * - start-up (us)
      - at most 100
-     - 25.0
-     - 43.4
-     - 70.8
-     - 27.2
+     - 47.6
+     - 43.0
+     - 63.4
+     - 27.0
    * - packets during the ramp
      -
-     - 0
+     - 7
      - 5
      - 8
      - 0
 
 No block stopped working and no row was missed at a crossing. The longest
-start-up (70.8 us) is at slow transistors with low capacitance, where eight
+start-up (63.4 us) is at slow transistors with low capacitance, where eight
 packets fire during the supply ramp and the pedestal must then lift the output
-back to vth. It is the smallest margin found, 29 us to the 100 us limit.
+back to vth. It is the smallest margin found, 37 us to the 100 us limit.
 
 Trim codes
 ----------
