@@ -108,9 +108,13 @@ def transfer(folder, code, count):
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise RecordError(f"ngspice failed at code {code:04b}, see {name}.log")
+    return fit_code(folder / f"{name}.dat", code, count)
 
+
+def fit_code(record, code, count):
+    """Full scale and range from a two-level record, after checking the code that it ran at."""
     inputs = [f"trim{bit}" for bit in (3, 2, 1, 0)]
-    time, waves = read_waveforms(folder / f"{name}.dat", ["out", "bs"] + inputs)
+    time, waves = read_waveforms(record, ["out", "bs"] + inputs)
     half_supply = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     applied = sum(int(waves[f"trim{bit}"][-1] > half_supply) << bit for bit in range(4))
     if applied != code:
@@ -128,14 +132,14 @@ def transfer(folder, code, count):
             "levels": (low, high)}
 
 
-def search(folder):
+def search(folder, measure=transfer):
     """Both ends of the code range, then the predicted code and its neighbours."""
     results = {}
 
     def run(codes):
         codes = [code for code in codes if code not in results]
         with ThreadPoolExecutor(max_workers=len(codes) or 1) as pool:
-            for result in pool.map(lambda code: transfer(folder, code, SEARCH_CYCLES), codes):
+            for result in pool.map(lambda code: measure(folder, code, SEARCH_CYCLES), codes):
                 results[result["code"]] = result
                 print(f"search code {result['code']:04b}: full scale {result['full_scale_ua']:.4f} uA")
 
