@@ -107,3 +107,9 @@ Drawn core
 - **Unused OTA port.** LVS refuses a port without a label on a drawn shape, and
   the OTA leaves ``vbn`` unused. ``vbn`` is a short floating met1 piece at the
   OTA's edge, labelled and routed to the core's edge.
+- **Circuit fault no longer reached the simulation.** The planted fault in the
+  OTA's schematic (its cascode gates swapped) stopped being caught once the
+  benches simulated the extracted core: the faulted copy no longer matched the
+  layout, and its ``ota_loop`` runs ended on probes of the extracted net names.
+  The fault now swaps ``vbpc`` and ``vbnc`` in the port list of the bias block,
+  which stays schematic, and ``ota_dc_gain`` reads -94 dB at tt under it.

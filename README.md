@@ -210,7 +210,7 @@ load on the machine, so the core costs about 1.45 times the schematic's time a
 cycle, inside the factor of two that the plan allows. signoff runs benches and
 corners side by side, and the `trim` bench runs its whole-circuit searches side
 by side on one thread each. On 8 cores `.ci/run` in a clean clone took
-CI_WALL s of wall time.
+704 s of wall time, with the same figures as the table above.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
