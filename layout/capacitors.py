@@ -1,9 +1,4 @@
-import gdstk
-
-from devices import write_cell
-
-LAYERS = {"met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
-GRID = 0.005
+from devices import rect, snap, write_cell
 
 # MIM AND VIA3 RULES
 PLATE = 0.14  # met3 around capm
@@ -65,18 +60,7 @@ WIDTH = SPAN + 2 * MARGIN
 HEIGHT = Y0 + SPAN + MARGIN
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
 # PRIMITIVES
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    number, kind = LAYERS[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
-
 
 def via3_array(cell, x0, y0, x1, y1):
     def fit(low, high):

@@ -56,3 +56,10 @@ def write_record(folder, name, time, out, bits, levels, **kwargs):
         for row in zip(time, out, bits):
             handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
     (folder / f"{name}.schedule").write_text(schedule_text(levels, **kwargs))
+
+
+def garble(record, line=100):
+    """Spoils one number of a record, as a damaged file would."""
+    lines = record.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    record.write_text("\n".join(lines) + "\n")

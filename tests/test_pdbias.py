@@ -3,7 +3,7 @@ import pytest
 
 from cahlux import pdbias
 from cahlux.records import RecordError
-from synthetic import VTH, modulator_record, schedule_text
+from synthetic import VTH, garble, modulator_record, schedule_text
 
 PERIOD = 200e-9
 GRID = 5e-9
@@ -129,10 +129,7 @@ def test_fractional_dark_density_is_read(tmp_path, capsys, monkeypatch, start, o
 
 def test_garbled_record_fails(tmp_path):
     write_ideal_loop(tmp_path, VTH - 0.1)
-    record = tmp_path / "pd_bias.dat"
-    lines = record.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    record.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "pd_bias.dat")
     with pytest.raises(RecordError):
         pdbias.measure(tmp_path, "pd_bias")
 

@@ -3,7 +3,7 @@ import pytest
 
 from cahlux import residual
 from cahlux.records import RecordError
-from synthetic import modulator_record, write_record
+from synthetic import garble, modulator_record, write_record
 
 LEVELS = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6]
 
@@ -79,10 +79,7 @@ def test_truncated_record_fails(ideal):
 
 
 def test_garbled_record_fails(ideal):
-    record = ideal / "modulator_dc.dat"
-    lines = record.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    record.write_text("\n".join(lines) + "\n")
+    garble(ideal / "modulator_dc.dat")
     with pytest.raises(RecordError):
         residual.measure(ideal, "modulator_dc")
 
