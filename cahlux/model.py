@@ -1,0 +1,231 @@
+"""Real-number model with this corner's block parameters: SNDR across the trim window, and DC agreement with the transistors."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from cahlux import spectrum, trim
+from cahlux.records import RecordError, read_waveforms, sample
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# TONE AND RECORD
+RATE = 5e6
+COUNT = 2 ** 17
+SETTLE = 4096
+OSR = 128
+FULL_SCALE_INPUT = 5e-6
+DC = FULL_SCALE_INPUT / 2
+AMPLITUDE = DC * 10 ** (-3 / 20)
+FREQUENCY = RATE * spectrum.coherent_bin(1e3, RATE, COUNT) / COUNT
+PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
+WINDOW_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+
+# DC AGREEMENT
+LEVELS = (0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6)
+LEVEL_CYCLES = 120
+MODEL_DC_COUNT = 2 ** 14
+
+# COMPARATOR RAMP
+RAMP_EDGE = 50e-9
+RAMP_CYCLES = 80
+MIXED_CYCLES = 10  # 1 mV of the ramp
+
+
+def block_deck(bench, name, replace=()):
+    """A committed bench deck with the sign-off models and netlist included after its title."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = "\n".join(lines[1:])
+    for old, new in replace:
+        if old not in body:
+            raise RecordError(f"{bench}: no line '{old}' to replace")
+        body = body.replace(old, new)
+    return (f"{lines[0]}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")
+
+
+def run_deck(folder, name, text):
+    """Run one deck on one thread and return what it printed."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def figures(text, names):
+    """'name = value' lines that a deck printed, every one of them required."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(matches) != 1:
+            raise RecordError(f"expected one '{name} = value' line, found {len(matches)}")
+        value = float(matches[0])
+        if not math.isfinite(value):
+            raise RecordError(f"{name} is {matches[0]}")
+        found[name] = value
+    return found
+
+
+# BLOCK PARAMETERS
+
+def loop_gain(folder):
+    text = run_deck(folder, "ota_loop", block_deck("ota_loop", "ota_loop"))
+    return figures(text, ["dc_gain_db", "vth_v"])
+
+
+def packet_step(folder, code):
+    text = run_deck(folder, "dac_settle", block_deck("dac_settle", "dac_settle",
+                                                     [(".param code=0", f".param code={code}")]))
+    return figures(text, ["step_v", "tail_pct", "settle_ns"])
+
+
+def trip_offset(record):
+    """Mean of the rising and falling trip points of the ramp, each the middle of its zone of mixed decisions."""
+    time, waves = read_waveforms(record, ["inp", "inn", "q"])
+    edges = RAMP_EDGE + trim.PERIOD * np.arange(2 * RAMP_CYCLES)
+    overdrive = sample(time, waves["inp"] - waves["inn"], edges + 2e-9)
+    decisions = sample(time, waves["q"], edges + 90e-9) > float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+
+    trips = []
+    for part, rising in ((slice(0, RAMP_CYCLES), True), (slice(RAMP_CYCLES, 2 * RAMP_CYCLES), False)):
+        after = decisions[part] if rising else ~decisions[part]
+        first_after = np.argmax(after)
+        last_before = len(after) - 1 - np.argmax(~after[::-1])
+        if after[0] or not after[-1] or last_before - first_after > MIXED_CYCLES:
+            raise RecordError(f"the {'rising' if rising else 'falling'} ramp does not cross the trip point once")
+        trips.append((overdrive[part][first_after] + overdrive[part][last_before]) / 2)
+    return sum(trips) / 2
+
+
+def comparator_offset(folder):
+    run_deck(folder, "comparator_ramp", block_deck("comparator_ramp", "comparator_ramp"))
+    return trip_offset(folder / "comparator_ramp.dat")
+
+
+def level_density(folder, code, level, step):
+    name = f"level{round(level * 1e8):03d}"
+    record = trim.run_levels(folder, code, LEVEL_CYCLES, (level,), name)
+    return trim.densities(record, code, LEVEL_CYCLES, (level,), step)[0]["density"]
+
+
+def agreement(modelled, transistors, full_scale):
+    """Model less transistors at each level, as input current in % of 5 uA."""
+    modelled, transistors = np.asarray(modelled, dtype=float), np.asarray(transistors, dtype=float)
+    if len(modelled) != len(transistors) or not len(modelled):
+        raise ValueError("need one model and one transistor density at every level")
+    if not np.all(np.isfinite(modelled)) or not np.all(np.isfinite(transistors)):
+        raise ValueError("a density is not finite")
+    return (modelled - transistors) * full_scale / FULL_SCALE_INPUT * 100
+
+
+# MODEL IN ICARUS
+
+def simulate(folder, name, parameters, count, settle):
+    """Compile the model and its testbench with these parameters, run it and read its bitstream."""
+    overrides = []
+    for key, value in parameters.items():
+        overrides += ["-P", f"cahlux_tb.{key}={value:.10g}"]
+    overrides += ["-P", f"cahlux_tb.COUNT={count}", "-P", f"cahlux_tb.SETTLE={settle}"]
+    binary = folder / f"{name}.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides
+                                 + [str(ROOT / "model" / "cahlux.sv"), str(ROOT / "model" / "cahlux_tb.sv")],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise RecordError(f"iverilog failed on {name}: {compile_run.stderr.strip()}")
+    record = folder / f"{name}.bits"
+    run = subprocess.run(["vvp", "-n", str(binary), f"+record={record}"], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RecordError(f"vvp failed on {name}: {run.stdout.strip()} {run.stderr.strip()}")
+    return spectrum.read_bitstream(record, count)
+
+
+def tone_sndr(folder, parameters, full_scale, phase):
+    name = f"tone_{full_scale * 1e9:.0f}n_{phase:.3f}"
+    run = dict(parameters, FULL_SCALE=full_scale, DC=DC, AMPLITUDE=AMPLITUDE,
+               FREQUENCY=FREQUENCY, PHASE=phase)
+    bits = simulate(folder, name, run, COUNT, SETTLE)
+    result = spectrum.sndr(bits, spectrum.coherent_bin(FREQUENCY, RATE, COUNT), COUNT // (2 * OSR))
+    return {"full_scale_ua": full_scale * 1e6, "phase": phase, "sndr_db": result["sndr_db"]}
+
+
+def model_density(folder, parameters, level):
+    name = f"dc{round(level * 1e8):03d}"
+    run = dict(parameters, DC=level, AMPLITUDE=0.0)
+    return float(simulate(folder, name, run, MODEL_DC_COUNT, 1024).mean())
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    try:
+        with ThreadPoolExecutor(max_workers=len(LEVELS) + 1) as pool:
+            # BLOCK RUNS AND TRIM SEARCH
+            loop = pool.submit(loop_gain, folder)
+            offset = pool.submit(comparator_offset, folder)
+            searched = {}
+
+            def measure(where, code, count):
+                searched[code] = trim.transfer(where, code, count)
+                return searched[code]
+
+            code = trim.search(folder, measure)
+            trimmed = searched[code]
+            step_ua = abs(searched[trim.code_of(15)]["full_scale_ua"]
+                          - searched[trim.code_of(0)]["full_scale_ua"]) / 15
+
+            # PACKET AND TRANSISTOR LEVELS AT THE TRIMMED CODE
+            packet = packet_step(folder, code)
+            levels = list(pool.map(lambda level: level_density(folder, code, level, packet["step_v"]), LEVELS))
+            loop, offset = loop.result(), offset.result()
+
+            ratio = packet["step_v"] / vref
+            parameters = {
+                "FULL_SCALE": trimmed["full_scale_ua"] * 1e-6,
+                "PEDESTAL": trimmed["pedestal_ua"] * 1e-6,
+                "RATIO": ratio,
+                "VREF": vref,
+                "SETTLING_ERROR": packet["tail_pct"] / 100,
+                "LEAK": ratio * 10 ** (-loop["dc_gain_db"] / 20),
+                "THRESHOLD": loop["vth_v"],
+                "OFFSET": offset,
+            }
+            for key, value in parameters.items():
+                print(f"model {key} = {value:.6g}")
+            print(f"trim step {step_ua:.4f} uA")
+
+            # SNDR ACROSS THE TRIM WINDOW
+            points = [(parameters["FULL_SCALE"] + share * step_ua * 1e-6, phase)
+                      for share in WINDOW_POINTS for phase in PHASES]
+            tones = list(pool.map(lambda point: tone_sndr(folder, parameters, *point), points))
+            for tone in tones:
+                print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.3f} rad: "
+                      f"SNDR {tone['sndr_db']:.2f} dB")
+            worst = spectrum.lowest(tones)
+
+            # DC AGREEMENT
+            modelled = list(pool.map(lambda level: model_density(folder, parameters, level), LEVELS))
+    except (RecordError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    differences = agreement(modelled, levels, trimmed["full_scale_ua"] * 1e-6)
+    for level, m, t, difference in zip(LEVELS, modelled, levels, differences):
+        print(f"level {level * 1e6:.2f} uA: transistors {t:.5f}, model {m:.5f}, difference {difference:+.4f} % FS")
+    print(f"code = {code}")
+    print(f"full_scale_ua = {trimmed['full_scale_ua']:.4f}")
+    print(f"sndr_db = {worst['sndr_db']:.2f}")
+    print(f"sndr_full_scale_ua = {worst['full_scale_ua']:.4f}")
+    print(f"agreement_pct = {np.abs(differences).max():.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
