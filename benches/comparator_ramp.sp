@@ -1,6 +1,10 @@
 comparator_ramp: comparator and SR latch trip point from a slow ramp about vth
 
-.param vth=0.75 span=4m
+.param vth=0.75 span=3m
+
+* With the default truncation tolerance, 1 ns steps carry the regeneration through
+* wrongly at fast and a few millivolts of input decide the wrong way.
+.options trtol=1
 
 * SUPPLIES
 vavdd avdd_src 0 {vdd}
@@ -18,9 +22,9 @@ cp1 p1 vss 50f
 cp2 p2 vss 50f
 
 * INPUTS
-* 0.1 mV a cycle, up over 80 cycles and back down over 80, so the trip point is
+* 0.2 mV a cycle, up over 30 cycles and back down over 30, so the trip point is
 * seen from both sides.
-vinp inp_src 0 pwl(0 {vth-span} 16u {vth+span} 32u {vth-span})
+vinp inp_src 0 pwl(0 {vth-span} 6u {vth+span} 12u {vth-span})
 rinp inp_src inp 2k
 cinp inp vss 2p
 vvth inn_src 0 {vth}
@@ -38,7 +42,7 @@ cbs bs vss 10f
 .control
 set num_threads=1
 save inp inn q
-tran 1n 32u
+tran 1n 12u
 linearize inp inn q
 let inp = v(inp)
 let inn = v(inn)

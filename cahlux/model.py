@@ -34,8 +34,8 @@ MODEL_DC_COUNT = 2 ** 14
 
 # COMPARATOR RAMP
 RAMP_EDGE = 50e-9
-RAMP_CYCLES = 80
-MIXED_CYCLES = 10  # 1 mV of the ramp
+RAMP_CYCLES = 30
+MIXED_CYCLES = 5  # 1 mV of the ramp
 
 
 def block_deck(bench, name, replace=()):

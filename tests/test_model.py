@@ -12,7 +12,7 @@ def write_ramp(path, offset, mixed=0, falling_offset=None):
     falling_offset = offset if falling_offset is None else falling_offset
     edges = model.RAMP_EDGE + 200e-9 * np.arange(2 * model.RAMP_CYCLES)
     time = np.arange(0, edges[-1] + 200e-9, 1e-9)
-    ramp = np.where(time < 16e-6, -4e-3 + 8e-3 * time / 16e-6, 4e-3 - 8e-3 * (time - 16e-6) / 16e-6)
+    ramp = np.where(time < 6e-6, -3e-3 + 6e-3 * time / 6e-6, 3e-3 - 6e-3 * (time - 6e-6) / 6e-6)
 
     q = np.zeros_like(time)
     state = 0
@@ -20,7 +20,7 @@ def write_ramp(path, offset, mixed=0, falling_offset=None):
         drive = np.interp(edge + 2e-9, time, ramp)
         trip = offset if k < model.RAMP_CYCLES else falling_offset
         state = int(drive > trip)
-        if mixed and abs(drive - trip) < mixed * 1e-4 / 2:
+        if mixed and abs(drive - trip) < mixed * 2e-4 / 2:
             state = k % 2
         q[(time >= edge + 5e-9) & (time < edge + 200e-9)] = 1.8 * state
     with open(path, "w") as handle:
@@ -33,22 +33,22 @@ def write_ramp(path, offset, mixed=0, falling_offset=None):
 @pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3, 1.5e-3])
 def test_trip_offset_reads_a_known_offset_with_its_sign(tmp_path, offset):
     found = model.trip_offset(write_ramp(tmp_path / "ramp.dat", offset))
-    assert found == pytest.approx(offset, abs=0.06e-3)
+    assert found == pytest.approx(offset, abs=0.11e-3)
 
 
 def test_trip_offset_takes_the_middle_of_mixed_decisions(tmp_path):
     found = model.trip_offset(write_ramp(tmp_path / "ramp.dat", 0.5e-3, mixed=4))
-    assert found == pytest.approx(0.5e-3, abs=0.1e-3)
+    assert found == pytest.approx(0.5e-3, abs=0.15e-3)
 
 
 def test_trip_offset_averages_both_ramps(tmp_path):
     found = model.trip_offset(write_ramp(tmp_path / "ramp.dat", 1.0e-3, falling_offset=0.0))
-    assert found == pytest.approx(0.5e-3, abs=0.06e-3)
+    assert found == pytest.approx(0.5e-3, abs=0.11e-3)
 
 
 def test_ramp_without_a_crossing_fails(tmp_path):
     with pytest.raises(RecordError):
-        model.trip_offset(write_ramp(tmp_path / "ramp.dat", 5e-3))
+        model.trip_offset(write_ramp(tmp_path / "ramp.dat", 4e-3))
 
 
 def test_truncated_ramp_fails(tmp_path):
