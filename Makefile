@@ -25,6 +25,14 @@ $(LAYOUT): $(VENV)/stamp $(wildcard layout/*.py)
 plots: $(LAYOUT)
 	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png
 
+# model SNDR against full scale at the typical parameters, for the trim target
+SWEEP := build/sweep/sndr_full_scale.csv
+
+.PHONY: sweep
+sweep: $(VENV)/stamp
+	$(VPY) -m cahlux.sweep $(SWEEP)
+	PYTHONPATH=$(CURDIR) $(VPY) tools/plot_sndr.py $(SWEEP) doc/sndr_full_scale.png
+
 # whole circuit on transistors at typical: ones-density at five photocurrents
 # The post step's level lines land in its post.log, not on the terminal, so they
 # are printed from there after the run. A missing log or level line fails the target.
@@ -51,3 +59,8 @@ crossings: $(VENV)/stamp $(LAYOUT)
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 7 -n 2 sh -c \
 	  'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^$$0 " build/crossings/$$0_$$1.log'
+
+# decimator through the stock ORFS flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow sh flow/run.sh

@@ -1,0 +1,27 @@
+# CLOCK
+create_clock -name clk -period 200 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# PORT LOADS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# ON-CHIP VARIATION
+set_timing_derate -early 0.95 -cell_delay -net_delay
+set_timing_derate -late 1.05 -cell_delay -net_delay
+
+# PORT BUDGETS
+# The bitstream leaves the modulator's latch 1 to 10 ns after the clock edge.
+# The reset comes from the microcontroller, which also samples word and valid.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+set_input_delay {*}$outside -max 10 [get_ports bitstream]
+set_input_delay {*}$outside -min 1 [get_ports bitstream]
+
+set_input_delay {*}$outside -max 60 [get_ports reset]
+set_input_delay {*}$outside -min 0 [get_ports reset]
+
+set_output_delay {*}$outside -max 60 [all_outputs]
+set_output_delay {*}$outside -min 0 [all_outputs]
