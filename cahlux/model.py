@@ -84,7 +84,7 @@ def loop_gain(folder):
 def packet_step(folder, code):
     text = run_deck(folder, "dac_settle", block_deck("dac_settle", "dac_settle",
                                                      [(".param code=0", f".param code={code}")]))
-    return figures(text, ["step_v", "tail_pct", "settle_ns"])
+    return figures(text, ["step_v", "tail_pct"])
 
 
 def trip_offset(record):

@@ -39,6 +39,19 @@ def coherent_bin(frequency, rate, count):
     return periods
 
 
+def power_spectrum(samples):
+    """Hann window, complex spectrum and one-sided power of a record, its mean removed.
+
+    A sine of amplitude A sums to A^2 / 2 over its three bins, and white noise of variance s^2
+    puts 2 s^2 / count in every bin.
+    """
+    count = len(samples)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft(window * (samples - samples.mean()))
+    power = 2 * np.abs(spectrum) ** 2 / (count * np.sum(window ** 2))
+    return window, spectrum, power
+
+
 def sndr(samples, signal_bin, band_bins):
     """SNDR of a coherent tone in bin signal_bin, noise from the rest of bins 2 to band_bins.
 
@@ -55,12 +68,7 @@ def sndr(samples, signal_bin, band_bins):
     if signal_bin - 1 < FIRST_BIN or signal_bin + 1 > band_bins:
         raise ValueError(f"tone bin {signal_bin} and its neighbours must lie in bins {FIRST_BIN} to {band_bins}")
 
-    # ONE-SIDED POWER
-    # A sine of amplitude A sums to A^2 / 2 over its three bins, and white noise of variance s^2
-    # puts 2 s^2 / count in every bin.
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft(window * (samples - samples.mean()))
-    power = 2 * np.abs(spectrum) ** 2 / (count * np.sum(window ** 2))
+    window, spectrum, power = power_spectrum(samples)
 
     # TONE AND BAND
     signal_power = power[signal_bin - 1 : signal_bin + 2].sum()

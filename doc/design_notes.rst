@@ -113,3 +113,21 @@ Drawn core
   layout, and its ``ota_loop`` runs ended on probes of the extracted net names.
   The fault now swaps ``vbpc`` and ``vbnc`` in the port list of the bias block,
   which stays schematic, and ``ota_dc_gain`` reads -94 dB at tt under it.
+
+Real-number model
+-----------------
+
+- **Comparator decisions wrong at fast in the offset ramp.** The first ramp
+  deck for the model's comparator offset ran with 1 ns steps and the default
+  truncation tolerance. At fast it decided -3.9 mV as a one and +3.9 mV as a
+  zero, and held DC inputs of 10 mV wrongly in some cycles. Runs at 0.05 ns
+  and at 0.1 ns steps decided every cycle correctly, so the steps carried the
+  regeneration through wrongly. The comparator bench never showed it, because
+  it runs at 20 ps. The ramp deck sets ``trtol=1``, which decides every cycle
+  of the DC cases correctly at a third of the cost of 0.1 ns steps, and the
+  ramp runs 0.2 mV a cycle over 3 mV each way. Offsets read 0.30 mV at tt and
+  slow and 0.40 mV at fast.
+- **Mixed decisions at the trip point.** Near zero input the comparator
+  alternates over about 0.4 mV, because the kickback of each decision shifts
+  the next. The trip point is the middle of that zone on each ramp, and a zone
+  wider than 1 mV fails the run.
