@@ -57,7 +57,8 @@ First review
      - serious
      - Budget from bit-true runs, the smallest Cdac that keeps the range row,
        and a full-scale trim in the DAC if the model misses.
-     - ``sndr`` row of the model (not built yet, listed in ``signoff/pending``)
+     - ``sndr`` row of the ``model`` bench at every corner, and the spectrum
+       code's known-answer tests
    * - A whole-circuit cycle costs 700 to 1000 time points, not 200 to 400.
      - serious
      - Rebase the CPU budget on the first typical run, run corners side by
@@ -113,8 +114,10 @@ Second reading
      - The model must report SNDR as the lowest over a fine sweep of full scale
        between the capacitor corners, and the DAC full-scale trim must have
        enough range to move a part off the dip.
-     - not built yet: the model and the trim are listed in
-       ``signoff/pending``
+     - ``sndr`` row of the ``model`` bench, the lowest over the trim window
+       and three tone phases at every corner; the model's sweep of full scale
+       (``make sweep``) puts the two-thirds dip at 6.37 to 6.50 uA, where the
+       trim moves every part away from it
    * - The gain bench held its lowest point at a fixed 0.42 V while vth has
        no tolerance budget. A supply divider would give 0.675 V at 1.62 V, and
        the loop's output would then reach below the measured range.
@@ -155,7 +158,7 @@ project, except where a run is named.
        5.38 uA).
      - ``trim`` bench, project rows ``trimmed_full_scale`` and
        ``trimmed_range`` at every corner; the ``sndr`` row over the trim
-       window (the model is not built yet, listed in ``signoff/pending``)
+       window
    * - A DAC drawn from small equal units loses the range row at the default
        code. A 3 um square scales by 0.83 at the low-cap corner against 0.87
        for the 9.85 um unit, so the range at fast would be about 5.0 uA.
