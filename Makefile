@@ -25,6 +25,14 @@ $(LAYOUT): $(VENV)/stamp $(wildcard layout/*.py)
 plots: $(LAYOUT)
 	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png
 
+# datasheet curves from the last `signoff run signoff/cahlux.toml` in build/signoff
+RUN := build/signoff/cahlux/spec
+
+.PHONY: datasheet
+datasheet: $(VENV)/stamp
+	PYTHONPATH=$(CURDIR) $(VPY) tools/plot_transfer.py $(RUN) doc/transfer.png
+	PYTHONPATH=$(CURDIR) $(VPY) tools/plot_spectrum.py $(RUN)/model/tt doc/spectrum.png
+
 # model SNDR against full scale at the typical parameters, for the trim target
 SWEEP := build/sweep/sndr_full_scale.csv
 

@@ -1,0 +1,430 @@
+cahlux datasheet
+================
+
+cahlux converts a photodiode current of 0 to 5 uA into a 1-bit stream whose
+ones-density tracks the current. It is the optical-sensor input of a SKY130
+microcontroller, for reflective encoders and proximity sensing. The modulator
+is a first-order, 1-bit, charge-balancing sigma-delta loop clocked at 5 MHz,
+and a sinc-squared decimator turns its stream into 15-bit words at
+39.06 kS/s (OSR 128, 19.53 kHz band).
+
+The photodiode sits on the virtual ground of a switched-capacitor integrator,
+a PMOS-input folded-cascode OTA with a 4 pF MIM integrating capacitor. After
+every one, a DAC capacitor charged to the 1.0 V reference removes a packet of
+charge from the summing node, so the ones-density is the photocurrent divided
+by the packet rate. A StrongARM comparator and an SR latch make the decision,
+a two-phase non-overlapping clock generator times the switches, and a
+wide-swing cascode bias network mirrors the 10 uA master current. A 4-bit trim
+sets the packet of each part into the window where the -3 dBFS tone reaches
+its SNDR.
+
+Block diagram
+-------------
+
+::
+
+                 vref    ibias (10 uA)
+                  |         |
+                  |     +---+---+  vbp vbpc vbnc
+                  |     | bias  |-----------------------+
+                  |     +---+---+                       |
+                  |         | vth                       |
+   pd o-----------+---------|-----+ integrator (drawn)  |
+                            |     |  Cdac, Cped, Cint,  |
+                            |     |  OTA, DAC switches  |--- out
+                            |     +---------^-----------+     |
+                            |               | ah al tq        v
+                            |          +----+-----+     +------------+   +---------+
+                            +--------->| dacdrive |<-d--| comparator |-->| srlatch |--o bs
+                                       +----^-----+     +-----^------+   +---------+
+   clk o--->+----------+  p1 p2 p1e p2e     |                 | p1          |
+            | clockgen |--------------------+-----------------+              |
+            +----------+                                        decimator <--+--o word, valid
+   trim[3:0] o---> dacdrive (retimed in phase 1)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``avdd``
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - ``dvdd``
+     - supply
+     - clock generator, latch, DAC driver and trim inputs
+   * - ``vss``
+     - supply
+     - ground and substrate
+   * - ``clk``
+     - input
+     - 5 MHz clock
+   * - ``vref``
+     - input
+     - 1.0 V reference that charges the packet
+   * - ``ibias``
+     - input
+     - 10 uA master current into the bias block
+   * - ``pd``
+     - analog
+     - summing node, photodiode cathode (anode on the substrate)
+   * - ``bs``
+     - output
+     - bitstream, one decision a clock period
+   * - ``trim[3:0]``
+     - input
+     - static full-scale trim on ``dvdd``, 0000 for the untrimmed packet
+
+The decimator (``rtl/decimator.sv``) is a separate synthesised block on the
+microcontroller's digital supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - the modulator's 5 MHz clock
+   * - ``reset``
+     - input
+     - synchronous reset, active high
+   * - ``bitstream``
+     - input
+     - ``bs`` of the modulator
+   * - ``word[14:0]``
+     - output
+     - sinc-squared sum of the last 255 bits, 0 to 16384
+   * - ``valid``
+     - output
+     - high for one clock every 128 clocks, when ``word`` is new
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - supply ``avdd`` and ``dvdd``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - reference ``vref``
+     -
+     - 1.0 V
+     -
+   * - master current ``ibias``
+     -
+     - 10 uA
+     -
+   * - clock
+     -
+     - 5 MHz
+     -
+   * - photocurrent
+     - 0
+     -
+     - 5 uA
+   * - photodiode junction capacitance
+     -
+     - 2 pF
+     -
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
+fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from the run of
+``signoff run signoff/cahlux.toml`` made for this release, from the bench
+named in each row. The source
+column says whether a figure comes from the real-number model, from
+transistors with the integrator core extracted from its layout (capacitance
+only) and the other blocks as schematics ("extracted core"), or from the
+schematic alone. The trimmed figures are at the code that the bench finds
+itself, 1000 at tt, 1110 at slow and 0000 at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Bench
+     - Source
+   * - Packet-rate full scale
+     - code 0000
+     - 6.09
+     - 6.92
+     - 5.32
+     - uA
+     - modulator_dc
+     - extracted core
+   * - Input range
+     - code 0000, at least 5.1 uA
+     - 6.03
+     - 6.85
+     - 5.27
+     - uA
+     - modulator_dc
+     - extracted core
+   * - DC linearity, five levels
+     - code 0000, at most 1%
+     - 0.001
+     - 0.022
+     - 0.020
+     - % of 5 uA
+     - modulator_dc
+     - extracted core
+   * - Trim code found
+     -
+     - 1000
+     - 1110
+     - 0000
+     -
+     - trim
+     - extracted core
+   * - Trimmed full scale
+     - 5.22 to 5.38 uA
+     - 5.26
+     - 5.24
+     - 5.32
+     - uA
+     - trim
+     - extracted core
+   * - Trimmed input range
+     - at least 5.1 uA
+     - 5.20
+     - 5.18
+     - 5.27
+     - uA
+     - trim
+     - extracted core
+   * - SNDR, -3 dBFS tone at 991.8 Hz
+     - OSR 128, lowest over the trim window, at least 58 dB
+     - 61.0
+     - 60.7
+     - 60.5
+     - dB
+     - model
+     - model
+   * - Model against transistors
+     - five DC levels, trimmed code, at most 0.5%
+     - 0.008
+     - 0.014
+     - 0.007
+     - % of 5 uA
+     - model
+     - model and extracted core
+   * - Ones-density with the light off
+     - at least 0.25%
+     - 1.02
+     - 0.91
+     - 0.99
+     - %
+     - pd_bias
+     - extracted core
+   * - Photodiode node from its bias
+     - 0 and 5 uA, at most 20 mV
+     - 7.15
+     - 6.04
+     - 7.98
+     - mV
+     - pd_bias
+     - extracted core
+   * - Analog supply current
+     - at most 1.0 mA at tt
+     - 0.225
+     - 0.218
+     - 0.231
+     - mA
+     - pd_bias
+     - extracted core
+   * - Start-up after the supply ramp
+     - at most 100 us
+     - 31.0
+     - 53.2
+     - 30.4
+     - us
+     - power_up
+     - extracted core
+   * - OTA DC gain in the loop
+     - used output range, at least 60 dB
+     - 71.1
+     - 73.5
+     - 66.9
+     - dB
+     - ota_loop
+     - extracted core
+   * - Phase margin, integrating phase
+     - at least 60 deg
+     - 74.3
+     - 73.2
+     - 72.7
+     - deg
+     - ota_loop
+     - extracted core
+   * - Phase margin, sampling phase
+     - at least 45 deg
+     - 55.5
+     - 51.0
+     - 57.0
+     - deg
+     - ota_loop
+     - extracted core
+   * - Packet settling to 0.1%
+     - at most 80 ns
+     - 36.0
+     - 37.2
+     - 34.9
+     - ns
+     - dac_settle
+     - extracted core
+   * - Comparator, 1 mV resolved
+     - at most 10 ns
+     - 0.79
+     - 2.48
+     - 0.50
+     - ns
+     - comparator
+     - schematic
+   * - Input noise, 10 Hz to 19.53 kHz
+     - estimate
+     - 0.087
+     - 0.081
+     - 0.091
+     - nA rms
+     - noise
+     - extracted core
+
+The noise figure is an estimate from ``.noise`` in the integrating phase plus
+the sampled kT/C of Cdac, because ngspice has no periodic noise analysis.
+
+Ones-density
+------------
+
+The ones-density is ``(I + Iped) / FS``, where ``I`` is the photocurrent,
+``Iped`` the pedestal (about 0.06 uA) and ``FS`` the packet-rate full scale.
+Without trim, FS is 1.2 pF x 1.0 V x 5 MHz, 6.0 uA in design and 6.09 uA at tt
+on the extracted core. The MIM spread moves it to about 6.9 uA at slow and
+5.3 uA at fast. The pedestal keeps the loop regulating with the light off, so
+the dark ones-density stays near 1%.
+
+.. image:: transfer.png
+
+The plot shows ``modulator_dc`` at code 0000 at the three corners, with each
+density counted over 120 cycles and corrected by the residual integrator
+charge, and the deviation of each level from the corner's best-fit line.
+
+Full-scale trim
+---------------
+
+A first-order loop turns tonal where the crest of the tone dwells near a
+simple fraction of the ones-density. The model's sweep of SNDR against full
+scale (``make sweep``, typical parameters, three tone phases at each point)
+finds the deep dips at 6.37 to 6.50 uA, 6.75 uA and 6.92 uA, where untrimmed
+parts of the high-cap corner fall. From 5.20 uA, the lowest full scale that
+keeps the input range, to 5.40 uA every phase stays at 60 dB or more, so the
+target is 5.30 uA.
+
+.. image:: sndr_full_scale.png
+
+The trim weight is ``trim`` xor 1110, so 0000 gives the untrimmed packet and
+the codes span 0.76 to 1.02 of it in steps of 1.72%. We trim each part as
+follows:
+
+- Run the part at 0.5 and 4.5 uA and read the ones-density of each level, at
+  codes 1110 and 0001, the two ends of the range.
+- Interpolate the code whose full scale is nearest 5.30 uA, and measure it and
+  its two neighbours.
+- Keep the code whose full scale is nearest 5.30 uA. Every corner reaches
+  5.22 to 5.38 uA.
+
+The ``trim`` and ``model`` benches run exactly this search on the whole
+circuit, with 40 counted cycles a level.
+
+Spectrum
+--------
+
+.. image:: spectrum.png
+
+The plot is the model at tt at the trimmed full scale and the first tone phase
+(61.8 dB). The row takes the lowest point of the window, 61.0 dB at 5.31 uA.
+
+The real-number model (``model/cahlux.sv``) runs in Icarus with the block
+parameters of its corner: the leak from the OTA gain in the loop, the settling
+error and the step at the end of phase 2, the comparator offset from a slow
+ramp, and the packet, pedestal and capacitor ratio at the trimmed code. It
+runs 2^17 decisions of a -3 dBFS (of 5 uA) tone at 991.8 Hz, the coherent
+neighbour of 1 kHz, after 4096 decisions of settling, and the SNDR is taken
+at OSR 128 with a Hann window. The ``sndr`` row is the lowest over five full
+scales across the trim window (the trimmed full scale plus and minus half a
+step) and three tone phases.
+
+Decimator
+---------
+
+The decimator integrates the bitstream twice at 5 MHz, and two combs at the
+word rate take the differences. ``word`` is the triangular-weighted sum
+(weights 1, 2, ..., 128, ..., 2, 1) of the 255 bits up to two clocks before
+``valid`` rises, so the group delay is 129 clocks (25.8 us). A stream of all
+ones gives 16384, and the ones-density is ``word / 16384``. The response
+falls by 7.8 dB at the band edge of 19.53 kHz and has nulls at multiples of
+39.06 kHz. After ``reset`` the first word is valid 128 clocks later, and the
+first two words carry the part of the history before the reset as zeros.
+
+``decimator_sim`` runs the decimator behind the model in Icarus and checks
+every word against a direct convolution, and its reset test counts unknown
+outputs after reset. ``decimator_flow`` takes it through the stock
+OpenROAD flow for sky130hd (``flow/run.sh``), with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate
+on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Unit
+   * - Worst setup slack
+     - 137.2
+     - 138.9
+     - ns
+   * - Worst hold slack
+     - 0.42
+     - 0.11
+     - ns
+
+The router left no DRC violation, and the timing sessions applied a derate of
+5% early and late on cells and nets. Synthesis gives 83 flip-flops, placed in
+a core of 90 by 90 um. ``decimator_sim`` checked 408 words with no failure and
+no unknown output after reset.
+
+Layout
+------
+
+.. image:: integrator_layout.png
+
+The integrator core (OTA, Cint, Cdac with its trim squares, Cped and every DAC
+switch) is 104 by 257 um. The OTA input pair is interdigitated ABBAABBA with
+end dummies in its own n-well tied to the tail. Cint and the Cdac units share
+a 7 by 7 common-centroid array of 9.85 um units ringed by dummies. The core
+passes Magic DRC, the kit's KLayout deck and netgen LVS in
+``signoff run signoff/integrator.toml``. The bias block, comparator, latch,
+clock generator and DAC driver are not drawn yet.

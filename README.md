@@ -4,7 +4,10 @@ cahlux is photocurrent-to-bitstream IP for the optical-sensor input of a SKY130
 microcontroller, for reflective encoders and proximity sensing. It is a
 first-order, 1-bit, charge-balancing sigma-delta modulator clocked at 5 MHz.
 Its ones-density tracks a photodiode current of 0 to 5 uA, and a sinc-squared
-decimator (OSR 128, 19.53 kHz band) is planned behind it.
+decimator turns the stream into 15-bit words at 39.06 kS/s (OSR 128, 19.53 kHz
+band). The datasheet, `doc/datasheet.rst`, gives the pins, operating
+conditions, electrical characteristics at each corner, the trim procedure and
+the main curves.
 
 The photodiode sits on the virtual ground of a switched-capacitor integrator
 built around a PMOS-input folded-cascode OTA with a 4 pF MIM integrating
@@ -59,6 +62,10 @@ opposite way every cycle, keeps the loop regulating with the light off.
 The SPICE subcircuits name the trim inputs `trim3` to `trim0`. Inside the
 core the retimed bits are `tq3` to `tq0`.
 
+The decimator, `rtl/decimator.sv`, has `clk`, a synchronous active-high
+`reset`, the 1-bit `bitstream` input, the 15-bit `word` and a one-clock
+`valid` strobe every 128 clocks. A stream of all ones reads 16384.
+
 ## Full-scale trim
 
 A first-order loop turns tonal where the crest of the tone dwells near a
@@ -73,8 +80,12 @@ and a bit switched out has its plate grounded. `dacdrive` passes each trim
 input through a latch that is transparent in phase 1 only, while plate B is
 grounded.
 
-The target full scale is 5.30 uA (window 5.22 to 5.38 uA), which puts the
-crest of a -3 dBFS tone midway between the 4/5 and 5/6 fractions. The `trim`
+The target full scale is 5.30 uA (window 5.22 to 5.38 uA). It comes from the
+model's sweep of SNDR against full scale at the typical block parameters
+(`make sweep`, plotted in `doc/sndr_full_scale.png`), in which every tone phase
+stays at 60 dB or more from 5.20 uA, the lowest full scale that keeps the input
+range, to 5.40 uA. The deep dips of the sweep lie at 6.37 to 6.50 uA and above,
+where untrimmed parts of the high-cap corner fall. The `trim`
 bench finds the code from short whole-circuit runs at 0.5 and 4.5 uA: both
 ends of the range, then the predicted code and its neighbours, and the code
 closest to the target is run once more with 120 counted cycles a level. The
@@ -116,8 +127,18 @@ is given, with the typical value beside it.
 | lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
 | input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
 | settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 36.0 ns |
+| SNDR, -3 dBFS tone, lowest over the trim window (model) | at least 58 dB | 60.5 dB | fast | 61.0 dB |
+| model against transistors, five DC levels | at most 0.5% FS | 0.014% FS | slow | 0.008% FS |
+| decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
+| decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
+| decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
+| decimator route violations | 0 | 0 | | |
 
-The trimmed codes were 1000 at tt, 1110 at slow and 0000 at fast. signoff's
+The table follows the electrical characteristics of the datasheet, which gives
+every corner. The trimmed codes were 1000 at tt, 1110 at slow and 0000 at fast,
+and the model bench found the same codes in its own search. The decimator rows
+come from its Icarus testbench and from the routed block timed at the slow and
+fast corners. signoff's
 own table labels these rows "met on the schematic", because the blocks other
 than the core stay schematic. The integrator in every run is the extracted
 netlist, which each run folder's `cells.spice` opens with "integrator,
@@ -142,9 +163,22 @@ root-sum-square.
 | kT/C of Cdac, taken at 85 C | `ktc_na` | 0.048 nA |
 | root-sum-square | `inband_na` | 0.087 nA |
 
-The SNDR row and the model agreement need the real-number model, and the
-decimator rows need the decimator. These rows stand in `signoff/pending`,
-which also lists every part not built yet.
+The SNDR and agreement rows come from the `model` bench. At each corner it
+runs the block benches on the extracted core (`ota_loop` for the leak,
+`dac_settle` at the trimmed code for the step and its settling error, and a
+slow ramp of the comparator for its offset), searches the trim code as the
+`trim` bench does, and gives these parameters to the real-number model
+(`model/cahlux.sv`) in Icarus. The SNDR is the lowest over five full scales
+across the trim window and three tone phases, 2^17 decisions each. The
+agreement compares the model with the whole circuit on transistors at the five
+DC levels of `modulator_dc` at the trimmed code.
+
+Four planted faults are run by `signoff run`: the bias block with its cascode
+ports swapped (caught by `ota_dc_gain`), the bias block's copy of the master
+drawn 0.5 um wide (the packet no longer settles, and `model_agreement` reads
+1.55% FS at tt), the decimator's registers one bit short (caught by
+`decimator_bench`), and the core's output via left out (caught by LVS in
+`signoff/integrator.toml`).
 
 ## Drawn core
 
@@ -164,8 +198,9 @@ the OTA above it. The core is 104 by 257 um.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice, Magic, netgen, KLayout and the sky130A PDK
-under `$PDK_ROOT`. Only a
+machines, together with ngspice, Magic, netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts
+under `$FLOW_HOME`. Only a
 run whose last line reads SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
@@ -181,7 +216,11 @@ make test       # tests of the measurement code
 level, counted with the residual integrator charge, and the best-fit full
 scale, range and linearity. The run is kept in `build/convert`.
 `make tables` regenerates the gm/ID, switch and inverter-delay tables in
-`tables/` that the devices were sized from. CI runs `.ci/run`, which runs the
+`tables/` that the devices were sized from. `make sweep` runs the model over
+full scales of 4.8 to 7.0 uA at the typical parameters and redraws
+`doc/sndr_full_scale.png`, `make flow` takes the decimator through the flow
+into `build/flow`, and `make datasheet` redraws the transfer and spectrum
+plots from the last `signoff run signoff/cahlux.toml`. CI runs `.ci/run`, which runs the
 tests, builds the layout, then `signoff run signoff/integrator.toml` (DRC, LVS
 and the core's own row) and `signoff run signoff/cahlux.toml`, and prints the
 pending list and its own wall time.
@@ -192,13 +231,16 @@ pending list and its own wall time.
 |---|---|
 | `cells/` | one subcircuit a block: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
 | `benches/` | ngspice testbenches, one a row group, and the whole-circuit sources in `whole_circuit.inc` |
-| `cahlux/` | measurement code that the benches call after each run |
+| `cahlux/` | measurement code that the benches call after each run, the trim search, the model bench, the spectrum and SNDR code and the model's sweep of full scale |
+| `model/` | real-number SystemVerilog model of the modulator and its tone testbench |
+| `rtl/` | the sinc-squared decimator |
+| `flow/` | the decimator's stock ORFS configuration, constraints and flow script |
 | `layout/` | gdstk scripts of the drawn core: `devices` (MOS, taps, vias), `ota`, `capacitors`, `switches` and the top `integrator` |
 | `signoff/` | the sign-off configurations of the whole circuit and the drawn core, the locked limits and the pending list |
 | `tables/` | generated sizing tables |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `tools/` | generators of the sizing tables and the layout plot |
-| `doc/` | design review, design notes, crossing runs and the layout plot |
+| `tools/` | generators of the sizing tables and of the plots in `doc/` |
+| `doc/` | datasheet, design review, design notes, crossing runs and the plots |
 
 ## Benches and run time
 
