@@ -1,6 +1,8 @@
-"""Plot of a model bitstream's spectrum, from a record that the model bench leaves in its run folder."""
+"""Plot of the model's output spectrum at the trimmed full scale, from the records that the model bench leaves in its run folder."""
 
 import argparse
+import re
+from pathlib import Path
 
 import matplotlib
 import numpy as np
@@ -13,12 +15,21 @@ from cahlux import model, spectrum  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bits")
+    parser.add_argument("run", help="a model run folder, holding command.log and the tone records")
     parser.add_argument("png")
-    parser.add_argument("--label", default="")
     args = parser.parse_args()
 
-    bits = spectrum.read_bitstream(args.bits, model.COUNT)
+    # RECORD AT THE TRIMMED FULL SCALE, FIRST PHASE
+    log = (Path(args.run) / "command.log").read_text()
+    found = {key: re.findall(rf"^{key} = (\S+)$", log, re.MULTILINE) for key in ("code", "full_scale_ua")}
+    if any(len(values) != 1 for values in found.values()):
+        raise SystemExit(f"plot_spectrum: {args.run}/command.log lacks one code or full_scale_ua line")
+    code, full_scale = int(found["code"][0]), float(found["full_scale_ua"][0])
+    records = sorted(Path(args.run).glob("tone_*n_0.000.bits"),
+                     key=lambda path: abs(float(path.name.split("_")[1][:-1]) / 1e3 - full_scale))
+    if not records:
+        raise SystemExit(f"plot_spectrum: no tone records in {args.run}")
+    bits = spectrum.read_bitstream(records[0], model.COUNT)
     _, _, power = spectrum.power_spectrum(bits)
     tone = spectrum.coherent_bin(model.FREQUENCY, model.RATE, model.COUNT)
     band = model.COUNT // (2 * model.OSR)
@@ -36,7 +47,8 @@ def main():
     axes.set_xlim(frequency[1], model.RATE / 2)
     axes.set_ylim(-160, 5)
     axes.grid(True, linewidth=0.3)
-    axes.set_title(f"{args.label} SNDR {result['sndr_db']:.1f} dB at OSR {model.OSR}".strip(), fontsize=9)
+    axes.set_title(f"model, code {code:04b}, full scale {full_scale:.3f} uA, first tone phase: "
+                   f"SNDR {result['sndr_db']:.1f} dB at OSR {model.OSR}", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(args.png)
