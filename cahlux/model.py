@@ -38,7 +38,7 @@ RAMP_CYCLES = 30
 MIXED_CYCLES = 5  # 1 mV of the ramp
 
 
-def block_deck(bench, name, replace=()):
+def block_deck(bench, replace=()):
     """A committed bench deck with the sign-off models and netlist included after its title."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:])
@@ -48,16 +48,6 @@ def block_deck(bench, name, replace=()):
         body = body.replace(old, new)
     return (f"{lines[0]}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")
-
-
-def run_deck(folder, name, text):
-    """Run one deck on one thread and return what it printed."""
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RecordError(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
 
 
 def figures(text, names):
@@ -77,13 +67,13 @@ def figures(text, names):
 # BLOCK PARAMETERS
 
 def loop_gain(folder):
-    text = run_deck(folder, "ota_loop", block_deck("ota_loop", "ota_loop"))
+    text = trim.run_deck(folder, "ota_loop", block_deck("ota_loop"))
     return figures(text, ["dc_gain_db", "vth_v"])
 
 
 def packet_step(folder, code):
-    text = run_deck(folder, "dac_settle", block_deck("dac_settle", "dac_settle",
-                                                     [(".param code=0", f".param code={code}")]))
+    deck = block_deck("dac_settle", [(".param code=0", f".param code={code}")])
+    text = trim.run_deck(folder, "dac_settle", deck)
     return figures(text, ["step_v", "tail_pct"])
 
 
@@ -106,7 +96,7 @@ def trip_offset(record):
 
 
 def comparator_offset(folder):
-    run_deck(folder, "comparator_ramp", block_deck("comparator_ramp", "comparator_ramp"))
+    trim.run_deck(folder, "comparator_ramp", block_deck("comparator_ramp"))
     return trip_offset(folder / "comparator_ramp.dat")
 
 
@@ -212,11 +202,11 @@ def main():
 
             # DC AGREEMENT
             modelled = list(pool.map(lambda level: model_density(folder, parameters, level), LEVELS))
+            differences = agreement(modelled, levels, trimmed["full_scale_ua"] * 1e-6)
     except (RecordError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    differences = agreement(modelled, levels, trimmed["full_scale_ua"] * 1e-6)
     for level, m, t, difference in zip(LEVELS, modelled, levels, differences):
         print(f"level {level * 1e6:.2f} uA: transistors {t:.5f}, model {m:.5f}, difference {difference:+.4f} % FS")
     print(f"code = {code}")

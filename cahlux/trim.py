@@ -102,15 +102,20 @@ wrdata {name}.dat out bs trim3 trim2 trim1 trim0
 """
 
 
+def run_deck(folder, name, text):
+    """Run one deck on one thread and return what it printed."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
 def run_levels(folder, code, count, levels=LEVELS, name=None):
     """Run the whole circuit at one code, and return its record."""
     name = name or f"code{code:02d}_{count}"
-    (folder / f"{name}.sp").write_text(deck(code, count, levels, name))
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise RecordError(f"ngspice failed at code {code:04b}, see {name}.log")
+    run_deck(folder, name, deck(code, count, levels, name))
     return folder / f"{name}.dat"
 
 

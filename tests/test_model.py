@@ -89,3 +89,23 @@ def test_agreement_needs_every_level():
         model.agreement([0.1, 0.2], [0.1], 5e-6)
     with pytest.raises(ValueError):
         model.agreement([0.1, float("nan")], [0.1, 0.2], 5e-6)
+
+
+MODEL = {"PEDESTAL": 0.06e-6, "RATIO": 0.26, "VREF": 1.0, "SETTLING_ERROR": 0.0, "LEAK": 0.0,
+         "THRESHOLD": 0.75, "OFFSET": 0.0, "FULL_SCALE": 5.3e-6}
+
+
+@pytest.mark.parametrize("level", [0.5e-6, 4.5e-6])
+def test_model_density_is_current_plus_pedestal_over_full_scale(tmp_path, level):
+    density = model.model_density(tmp_path, MODEL, level)
+    assert density == pytest.approx((level + 0.06e-6) / 5.3e-6, abs=2 / model.MODEL_DC_COUNT)
+
+
+def test_model_density_halves_with_twice_the_full_scale(tmp_path):
+    density = model.model_density(tmp_path, dict(MODEL, FULL_SCALE=10.6e-6), 4.5e-6)
+    assert density == pytest.approx(4.56e-6 / 10.6e-6, abs=2 / model.MODEL_DC_COUNT)
+
+
+def test_model_tone_lands_near_the_first_order_figure(tmp_path):
+    result = model.tone_sndr(tmp_path, MODEL, 5.3e-6, 0.0)
+    assert 58 < result["sndr_db"] < 66
