@@ -131,3 +131,14 @@ Real-number model
   alternates over about 0.4 mV, because the kickback of each decision shifts
   the next. The trip point is the middle of that zone on each ramp, and a zone
   wider than 1 mV fails the run.
+- **A gain fault does not move the model.** The first candidates for the
+  circuit fault that the model must catch lowered the OTA gain from the bias
+  block: the NMOS cascode diode ten times wide (38 dB at tt) and that diode's
+  gate on ``vbn`` (33.5 dB at tt). Under the second, the ``model`` bench still
+  read 60.4 dB and an agreement of 0.28% at tt. Runs of
+  ``cahlux.model.tone_sndr`` at 5.28 uA with the leak set to 0.3 over the gain
+  gave 59.5 dB or more down to 30 dB of gain, 57.9 dB at 26 dB and 54.5 dB at
+  22 dB. The planted fault starves the OTA instead. With the
+  bias block's copy of the master 0.5 um wide, 62% of the packet is left
+  unsettled at tt, the delivered charge depends on the starting output, and
+  the agreement reads 1.55 to 2.42% over the corners.
