@@ -250,9 +250,12 @@ thread, about 0.32 s a cycle on the schematic. With the extracted core it took
 5 min 50 s against 4 min 1 s for the schematic in a run made under a similar
 load on the machine, so the core costs about 1.45 times the schematic's time a
 cycle, inside the factor of two that the plan allows. signoff runs benches and
-corners side by side, and the `trim` bench runs its whole-circuit searches side
-by side on one thread each. On 8 cores `.ci/run` in a clean clone took
-704 s of wall time, with the same figures as the table above.
+corners side by side, and the `trim` and `model` benches run their
+whole-circuit searches and levels side by side on one thread each. A `model`
+run takes about 3 minutes a corner, and the decimator's flow about 80 s. On
+8 cores `.ci/run` in a clean clone of commit 4c50959 took 1284 s of wall time
+and ended SIGNOFF PASS for both configurations, with the same figures as the
+table above and the datasheet.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
