@@ -65,8 +65,7 @@ def photocurrent(count, levels=LEVELS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(code, count, levels=LEVELS, name=None):
-    name = name or f"code{code:02d}_{count}"
+def deck(code, count, levels, name):
     stop = FIRST_EDGE + len(levels) * (SETTLE_CYCLES + count) * PERIOD + PERIOD
     return f"""whole-circuit run at code {code:04b}
 .include {os.environ['SIGNOFF_HEADER']}

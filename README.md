@@ -253,7 +253,7 @@ cycle, inside the factor of two that the plan allows. signoff runs benches and
 corners side by side, and the `trim` and `model` benches run their
 whole-circuit searches and levels side by side on one thread each. A `model`
 run takes about 3 minutes a corner, and the decimator's flow about 80 s. On
-8 cores `.ci/run` in a clean clone of commit 4c50959 took 1284 s of wall time
+8 cores `.ci/run` in a clean clone took 1284 s of wall time
 and ended SIGNOFF PASS for both configurations, with the same figures as the
 table above and the datasheet.
 
