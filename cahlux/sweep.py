@@ -30,12 +30,19 @@ FLOOR_DB = 60.0
 LOWEST_UA = 5.20
 
 
+def worst_phase(rows):
+    """Lowest SNDR over the tone phases at each swept full scale, in rising full scale."""
+    worst = {}
+    for row in rows:
+        worst[row["full_scale_ua"]] = min(worst.get(row["full_scale_ua"], row["sndr_db"]), row["sndr_db"])
+    return dict(sorted(worst.items()))
+
+
 def widest_window(rows, floor_db, lowest_ua):
     """The longest run of swept full scales from lowest_ua whose worst phase stays at or above floor_db."""
-    full_scales = sorted({row["full_scale_ua"] for row in rows if row["full_scale_ua"] >= lowest_ua})
-    worst = {fs: min(row["sndr_db"] for row in rows if row["full_scale_ua"] == fs) for fs in full_scales}
+    worst = {fs: sndr for fs, sndr in worst_phase(rows).items() if fs >= lowest_ua}
     best, run = [], []
-    for fs in full_scales:
+    for fs in worst:
         run = run + [fs] if worst[fs] >= floor_db else []
         if len(run) > len(best):
             best = run

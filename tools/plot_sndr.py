@@ -2,13 +2,13 @@
 
 import argparse
 import csv
-from collections import defaultdict
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from cahlux.sweep import worst_phase  # noqa: E402
 from cahlux.trim import TARGET_UA  # noqa: E402
 
 LIMIT_DB = 58.0
@@ -21,19 +21,19 @@ def main():
     parser.add_argument("png")
     args = parser.parse_args()
 
-    points = defaultdict(list)
     with open(args.csv, newline="") as table:
-        for row in csv.DictReader(table):
-            points[float(row["full_scale_ua"])].append(float(row["sndr_db"]))
-    if not points:
+        rows = [{"full_scale_ua": float(row["full_scale_ua"]), "sndr_db": float(row["sndr_db"])}
+                for row in csv.DictReader(table)]
+    if not rows:
         raise SystemExit(f"plot_sndr: no rows in {args.csv}")
-    full_scales = sorted(points)
+    worst = worst_phase(rows)
+    full_scales = list(worst)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.axvspan(*WINDOW_UA, color="#d8e8d0", label="trim window")
-    for fs in full_scales:
-        axes.plot([fs] * len(points[fs]), points[fs], ".", color="#9db4d8", markersize=2)
-    axes.plot(full_scales, [min(points[fs]) for fs in full_scales], color="#2050a0", linewidth=1,
+    axes.plot([row["full_scale_ua"] for row in rows], [row["sndr_db"] for row in rows], ".",
+              color="#9db4d8", markersize=2)
+    axes.plot(full_scales, list(worst.values()), color="#2050a0", linewidth=1,
               label="worst of three tone phases")
     axes.axhline(LIMIT_DB, color="#c03030", linewidth=1, label="58 dB")
     axes.axvline(TARGET_UA, color="#207020", linewidth=1, linestyle="--", label=f"target {TARGET_UA} uA")

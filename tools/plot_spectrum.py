@@ -1,7 +1,6 @@
 """Plot of the model's output spectrum at the trimmed full scale, from the records that the model bench leaves in its run folder."""
 
 import argparse
-import re
 from pathlib import Path
 
 import matplotlib
@@ -20,11 +19,8 @@ def main():
     args = parser.parse_args()
 
     # RECORD AT THE TRIMMED FULL SCALE, FIRST PHASE
-    log = (Path(args.run) / "command.log").read_text()
-    found = {key: re.findall(rf"^{key} = (\S+)$", log, re.MULTILINE) for key in ("code", "full_scale_ua")}
-    if any(len(values) != 1 for values in found.values()):
-        raise SystemExit(f"plot_spectrum: {args.run}/command.log lacks one code or full_scale_ua line")
-    code, full_scale = int(found["code"][0]), float(found["full_scale_ua"][0])
+    found = model.figures((Path(args.run) / "command.log").read_text(), ["code", "full_scale_ua"])
+    code, full_scale = int(found["code"]), found["full_scale_ua"]
     records = sorted(Path(args.run).glob("tone_*n_0.000.bits"),
                      key=lambda path: abs(float(path.name.split("_")[1][:-1]) / 1e3 - full_scale))
     if not records:
