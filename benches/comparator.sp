@@ -41,6 +41,12 @@ cinn inn vss 5p
 xcomp avdd vss inp inn p1 outp outn comparator
 xlatch dvdd vss outn outp q qb bs srlatch
 
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XPHASE_ROUTES vss p1 p1b p2 p2b p1e p2e phase_routes
+XPLATE_ROUTES vss ah ahb al alb plate_routes
+XDECISION_ROUTES vss outp outn decision_routes
+
 * TRIM CODE
 * Code 0 (0000) gives the untrimmed packet.
 .param code=0

@@ -35,6 +35,12 @@ cinn inn vss 5p
 xcomp avdd vss inp inn p1 outp outn comparator
 xlatch dvdd vss outn outp q qb bs srlatch
 
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XPHASE_ROUTES vss p1 p1b p2 p2b p1e p2e phase_routes
+XPLATE_ROUTES vss ah ahb al alb plate_routes
+XDECISION_ROUTES vss outp outn decision_routes
+
 * LOADS
 xdrive dvdd vss p1 p2 q vss vss vss vss ah ahb al alb tq3 tq2 tq1 tq0 dacdrive
 cbs bs vss 10f

@@ -19,9 +19,12 @@ cib avdd ibias 1p
 * PHOTODIODE
 cpd sum 0 2p
 
-* ROUTES OUTSIDE THE CORE
-cw_pad sum 0 0.1p $ summing node to the photodiode pad, estimate
-cw_comparator out 0 0.05p $ integrator output to the comparator, estimate
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XCORE_ROUTES 0 sum out core_routes
+XPHASE_ROUTES 0 p1 p1b p2 p2b p1e p2e phase_routes
+XPLATE_ROUTES 0 ah ahb al alb plate_routes
+XDECISION_ROUTES 0 outp outn decision_routes
 
 * DATA
 * d changes 12 ns after each rising clock edge, a few ns after p1 rises at every corner, where

@@ -27,9 +27,12 @@ XDP d dbar_source dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * PHOTODIODE
 CPD pd 0 2p
 
-* ROUTES OUTSIDE THE CORE
-CW_PAD pd 0 0.1p $ summing node to the photodiode pad, estimate
-CW_COMPARATOR out 0 0.05p $ integrator output to the comparator, estimate
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XCORE_ROUTES 0 pd out core_routes
+XPHASE_ROUTES 0 p1 p1b p2 p2b p1e p2e phase_routes
+XPLATE_ROUTES 0 ah ahb al alb plate_routes
+XDECISION_ROUTES 0 outp outn decision_routes
 IDARK pd 0 2.5p
 
 * TRIM CODE

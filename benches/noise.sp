@@ -34,9 +34,10 @@ RTQ0 tq0 0 1k
 IPD pd 0 dc 0 ac 0
 CPD pd 0 2p
 
-* ROUTES OUTSIDE THE CORE
-CW_PAD pd 0 0.1p $ summing node to the photodiode pad, estimate
-CW_COMPARATOR out 0 0.05p $ integrator output to the comparator, estimate
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XCORE_ROUTES 0 pd out core_routes
+XDECISION_ROUTES 0 outp outn decision_routes
 
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vth bias
 XINT avdd dvdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator

@@ -46,9 +46,10 @@ rtq0 tq0 vss 1k
 * PHOTODIODE
 cphotodiode pd vss 2p
 
-* ROUTES OUTSIDE THE CORE
-cw_pad pd vss 0.1p $ summing node to the photodiode pad, estimate
-cw_comparator out vss 0.05p $ integrator output to the comparator, estimate
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XCORE_ROUTES vss pd out core_routes
+XDECISION_ROUTES vss outp outn decision_routes
 
 * LOOP BREAK AND DC SERVO
 * The summing node holds only capacitors at DC, so a 1 GH inductor with a level

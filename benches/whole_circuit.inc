@@ -30,3 +30,10 @@ VTRIM0 trim0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 RTRIM0 trim0_source trim0 1k
 
 XDUT avdd dvdd 0 clk vref ibias pd bs trim3 trim2 trim1 trim0 cahlux
+
+* ROUTES BETWEEN THE BLOCKS
+.include routes.inc
+XCORE_ROUTES 0 pd xdut.out core_routes
+XPHASE_ROUTES 0 xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.p1e xdut.p2e phase_routes
+XPLATE_ROUTES 0 xdut.ah xdut.ahb xdut.al xdut.alb plate_routes
+XDECISION_ROUTES 0 xdut.outp xdut.outn decision_routes

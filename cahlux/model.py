@@ -42,6 +42,8 @@ def block_deck(bench, replace=()):
     """A committed bench deck with the sign-off models and netlist included after its title."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:])
+    body = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
+                  body, flags=re.MULTILINE | re.IGNORECASE)
     for old, new in replace:
         if old not in body:
             raise RecordError(f"{bench}: no line '{old}' to replace")

@@ -15,10 +15,6 @@ XBIAS avdd vss ibias vbp vbpc vbn vbnc vth bias
 * splits them to inject.
 XINT avdd dvdd vss vref pd pd vss out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator
 
-* ROUTES OUTSIDE THE CORE
-cw_pad pd vss 0.1p $ summing node to the photodiode pad, estimate
-cw_comparator out vss 0.05p $ integrator output to the comparator, estimate
-
 * QUANTISER
 XCMP avdd vss out vth p1 outp outn comparator
 XLATCH dvdd vss outn outp d db bs srlatch

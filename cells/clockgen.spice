@@ -100,13 +100,4 @@ XMlate2bp p2 p2_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMlate2cn p2b p2_delay4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/2 um, 93/112 ps into 20 fF at tt, one gate ahead of the true phase
 XMlate2cp p2b p2_delay4 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
-* WIRE ESTIMATES
-* Routes from the clock generator to the DAC switches, the comparator and dacdrive.
-cw_p1 p1 vss 30f
-cw_p1b p1b vss 15f
-cw_p2 p2 vss 25f
-cw_p2b p2b vss 15f
-cw_p1e p1e vss 20f
-cw_p2e p2e vss 20f
-
 .ends clockgen

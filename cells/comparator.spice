@@ -27,8 +27,4 @@ XM8 outp clk avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XM9 dn clk avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM7, removes memory on the pair drains
 XM10 dp clk avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM9
 
-* WIRING
-cw_outn outn vss 2f $ wire estimate
-cw_outp outp vss 2f $ wire estimate
-
 .ends comparator

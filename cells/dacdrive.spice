@@ -55,11 +55,4 @@ XLATCH2 dvdd vss p1 p1_n trim2 tq2 trimlatch
 XLATCH1 dvdd vss p1 p1_n trim1 tq1 trimlatch
 XLATCH0 dvdd vss p1 p1_n trim0 tq0 trimlatch
 
-* WIRE ESTIMATES
-* Routes to the plate-A switches of the DAC.
-cw_ah ah vss 10f
-cw_ahb ahb vss 20f
-cw_al al vss 10f
-cw_alb alb vss 10f
-
 .ends dacdrive
