@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 from cahlux.records import (RecordError, bench_main, counted_cycles, decisions, read_schedule,
                             read_waveforms, sample)
@@ -45,7 +46,10 @@ def fit_transfer(currents, densities):
     densities = np.asarray(densities, dtype=float)
     if len(currents) < 3 or len(currents) != len(densities):
         raise ValueError("need at least three levels, one density each")
-    slope, intercept = np.polyfit(currents, densities, 1)
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(densities))):
+        raise ValueError("non-finite current or density")
+    fit = stats.linregress(currents, densities)
+    slope, intercept = fit.slope, fit.intercept
     if slope <= 0:
         raise ValueError("ones-density does not rise with current")
 

@@ -58,6 +58,16 @@ def write_record(folder, name, time, out, bits, levels, **kwargs):
     (folder / f"{name}.schedule").write_text(schedule_text(levels, **kwargs))
 
 
+def ideal_modulator(density, start=0.0):
+    """Decisions of a noiseless first-order loop driven by a ones-density."""
+    integrator = start
+    bits = np.empty(len(density), dtype=int)
+    for n, value in enumerate(density):
+        bits[n] = integrator >= 0
+        integrator += value - bits[n]
+    return bits
+
+
 def garble(record, line=100):
     """Spoils one number of a record, as a damaged file would."""
     lines = record.read_text().splitlines()

@@ -1,8 +1,15 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from cahlux.records import RecordError
 from cahlux.spectrum import coherent_bin, lowest, read_bitstream, sndr
+from cases import make_cases
+
+CASES = Path(__file__).parent / "cases"
+CASE_TABLE = tomllib.loads((CASES / "cases.toml").read_text())
 
 COUNT = 2 ** 17
 RATE = 5e6
@@ -34,15 +41,6 @@ def scatter_db(band):
     # Hann bins are correlated with their neighbours, which raises the variance of the summed
     # noise by 1 + 2 (4/9 + 1/36) = 1.94 over that of independent bins.
     return 10 / np.log(10) * np.sqrt(1.94 / noise_bins(band))
-
-
-def ideal_modulator(density, start=0.0):
-    integrator = start
-    bits = np.empty(len(density), dtype=int)
-    for n, value in enumerate(density):
-        bits[n] = integrator >= 0
-        integrator += value - bits[n]
-    return bits
 
 
 # TONE IN WHITE NOISE
@@ -91,50 +89,54 @@ def test_inverted_tone_turns_the_phase_by_pi():
 
 # IDEAL FIRST-ORDER MODULATOR
 
+def linear_model_db(level_dbfs):
+    return 6.02 + 1.76 - 5.17 + 30 * np.log10(OSR) + level_dbfs
+
+
+def test_ideal_record_meets_the_linear_model():
+    case = CASE_TABLE["ideal_first_order_osr128"]
+    result = sndr(read_bitstream(CASES / case["file"], case["decisions"]), case["signal_bin"], case["band_bins"])
+    expected = linear_model_db(case["level_dbfs"])
+    assert expected == pytest.approx(case["linear_model_db"], abs=0.05)
+    assert result["sndr_db"] == pytest.approx(expected, abs=case["window_db"])
+    assert result["sndr_db"] == pytest.approx(case["sndr_db"], abs=0.01)
+    assert result["amplitude"] == pytest.approx(case["amplitude"], rel=1e-3)
+
+
 @pytest.mark.parametrize("phase", [0.0, np.pi / 4, np.pi / 2, 3 * np.pi / 4])
-def test_ideal_modulator_meets_the_linear_model(tmp_path, phase):
+def test_ideal_modulator_meets_the_linear_model(phase):
     # The loop is noiseless and undithered, so its in-band error is tonal and the SNDR moves
     # by about 3 dB with the tone's phase.
-    amplitude = 0.5 * 10 ** (-3 / 20)
-    time = (np.arange(COUNT) + 0.5) / RATE
-    signal_bin = coherent_bin(1e3, RATE, COUNT)
-    density = 0.5 + amplitude * np.sin(2 * np.pi * signal_bin * RATE / COUNT * time + phase)
-    bits = ideal_modulator(density.tolist())
+    result = sndr(make_cases.ideal_record(phase), coherent_bin(1e3, RATE, COUNT), BAND)
+    assert result["sndr_db"] == pytest.approx(linear_model_db(-3), abs=3.0)
+    assert result["amplitude"] == pytest.approx(0.5 * 10 ** (-3 / 20), rel=1e-3)
 
-    record = tmp_path / "bitstream.txt"
-    record.write_text("".join(f"{''.join(map(str, line))}\n" for line in bits.reshape(-1, 64)))
-    result = sndr(read_bitstream(record, COUNT), signal_bin, BAND)
 
-    expected = 6.02 + 1.76 - 5.17 + 30 * np.log10(OSR) - 3
-    assert result["sndr_db"] == pytest.approx(expected, abs=3.0)
-    assert result["amplitude"] == pytest.approx(amplitude, rel=1e-3)
+def test_cases_match_their_generator():
+    generated = make_cases.cases()
+    assert sorted(generated) == sorted(case["file"] for case in CASE_TABLE.values())
+    for name, text in generated.items():
+        assert (CASES / name).read_text() == text, name
 
 
 # BITSTREAM RECORDS
 
-def test_record_reads_back(tmp_path):
-    bits = np.random.default_rng(2).integers(0, 2, 300)
-    text = "".join(map(str, bits))
-    record = tmp_path / "bitstream.txt"
-    record.write_text(f"{text[:7]}\n{text[7:200]}\n\n{text[200:]}")
-    assert np.array_equal(read_bitstream(record, 300), bits)
+@pytest.mark.parametrize("name, bits", [
+    ("bitstream_uneven_lines", make_cases.uneven_bits()),
+    ("bitstream_256", np.tile([0, 1, 1, 0, 1, 0, 0, 1], 32)),
+])
+def test_record_reads_back(name, bits):
+    case = CASE_TABLE[name]
+    assert np.array_equal(read_bitstream(CASES / case["file"], case["decisions"]), bits)
 
 
-@pytest.mark.parametrize("edit", [
-    lambda text: text[:-10],
-    lambda text: text + "0110\n",
-    lambda text: text[:100] + "x" + text[101:],
-    lambda text: text[:100] + "z" + text[101:],
-    lambda text: text[:100] + "2" + text[101:],
-    lambda text: text[:100] + " " + text[101:],
-    lambda text: "",
-], ids=["truncated", "too_long", "x", "z", "two", "space", "empty"])
-def test_spoiled_record_fails(tmp_path, edit):
-    text = "".join("01101001" * 8 + "\n" for _ in range(4))
-    record = tmp_path / "bitstream.txt"
-    record.write_text(edit(text))
-    with pytest.raises(RecordError):
-        read_bitstream(record, 256)
+@pytest.mark.parametrize("name", ["bitstream_truncated", "bitstream_too_long", "bitstream_x", "bitstream_z",
+                                  "bitstream_two", "bitstream_space", "bitstream_empty"])
+def test_spoiled_record_fails(name):
+    case = CASE_TABLE[name]
+    reason = f": {case['decisions']} decisions, expected 256" if "decisions" in case else "unexpected character"
+    with pytest.raises(RecordError, match=reason):
+        read_bitstream(CASES / case["file"], 256)
 
 
 def test_missing_record_fails(tmp_path):
