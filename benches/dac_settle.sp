@@ -1,4 +1,4 @@
-dac_settle: one full packet from the highest output before a packet, with the plate-A kick
+dac_settle: one full packet from the highest output before a packet, with the plate-A kick, then the packet, pedestal and integrating capacitance a cycle
 
 * SUPPLIES
 VAVDD avdd_source 0 {vdd}
@@ -19,13 +19,18 @@ RIB avdd ibias 10meg
 CIB avdd ibias 1p
 
 * DECISION
-* d rises 10 ns into phase 1, where the latch output would move.
-VD dbar_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+* d rises 10 ns into phase 1, where the latch output would move, and falls
+* again at d_off.
+.param d_on=20n d_off=1
+VD dbar_source 0 pwl(0 {vdd} {d_on} {vdd} {d_on+0.5n} 0 {d_off} 0 {d_off+0.5n} {vdd})
 XDN d dbar_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP d dbar_source dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PHOTODIODE
+* The third run switches on a known current at light_on.
+.param light_on=1 known_current=1u
 CPD pd 0 2p
+IPD pd 0 pwl(0 0 {light_on} 0 {light_on+1n} {known_current})
 
 * ROUTES BETWEEN THE BLOCKS
 .include routes.inc
@@ -98,7 +103,10 @@ meas tran out_settled find v(out) at=700n
 let step = $before - out_settled
 let band = 1e-3 * abs(step)
 let error = abs(v(out) - out_settled)
-meas tran t_settled when error=$&band cross=last from=$start to=$final
+* The last time point outside the band, so that an output still outside it when phase 2
+* ends reads the whole phase in place of a failed measure.
+let outside = (time ge $start) * (time le $final) * (error gt band)
+let t_settled = vecmax(outside * time)
 let tail = 100 * abs($at_end - out_settled) / abs(step)
 
 let settle = (t_settled - $start) * 1e9
@@ -110,5 +118,36 @@ echo "bit_a3_v = $bit3"
 echo "bit_a2_v = $bit2"
 echo "bit_a1_v = $bit1"
 echo "bit_a0_v = $bit0"
+
+* CYCLE STEPS
+* Normal clock: a packet in cycle 1, four dark cycles with d low, then the known
+* current from the decision of cycle 6 on. The output is read 5 ns before each
+* rising edge, where the comparator samples it, and the cycle after the light
+* comes on is skipped while the summing node moves to its new offset.
+alterparam clock_period=200n
+alterparam d_on=220n
+alterparam d_off=420n
+alterparam light_on=1205n
+reset
+tran 1n 1.81u
+meas tran out1 find v(out) at=205n
+meas tran out2 find v(out) at=405n
+meas tran out6 find v(out) at=1205n
+meas tran out7 find v(out) at=1405n
+meas tran out9 find v(out) at=1805n
+let known = 1u $ known_current
+let pedestal_step = (out6 - out2) / 4
+let packet_step = pedestal_step - (out2 - out1)
+let light_step = (out9 - out7) / 2
+let cint = known * 200n / (light_step - pedestal_step)
+let full_scale = 1e6 * packet_step * cint / 200n
+let pedestal = 1e6 * pedestal_step * cint / 200n
+let cint_pf = 1e12 * cint
+echo "packet_step_v = $&packet_step"
+echo "pedestal_step_v = $&pedestal_step"
+echo "light_step_v = $&light_step"
+echo "cint_pf = $&cint_pf"
+echo "full_scale_ua = $&full_scale"
+echo "pedestal_ua = $&pedestal"
 .endc
 .end

@@ -1,16 +1,16 @@
-"""Real-number model with this corner's block parameters: SNDR across the trim window, and DC agreement with the transistors."""
+"""Real-number model with this corner's block parameters: its own trim code, SNDR across the trim window, and DC agreement with the transistors."""
 
 import math
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from cahlux import spectrum, trim
+from cahlux.residual import fit_transfer
 from cahlux.records import RecordError, read_waveforms, sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,9 +28,14 @@ PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
 WINDOW_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 
 # DC AGREEMENT
+# The residual charge makes 40 counted cycles a level as exact as 120, so the transistor levels
+# are one run of 250 cycles.
 LEVELS = (0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6)
-LEVEL_CYCLES = 120
+LEVEL_CYCLES = 40
 MODEL_DC_COUNT = 2 ** 14
+
+# PACKET BENCH
+PACKET_FIGURES = ["step_v", "tail_pct", "packet_step_v", "pedestal_step_v", "cint_pf", "full_scale_ua", "pedestal_ua"]
 
 # COMPARATOR RAMP
 RAMP_EDGE = 50e-9
@@ -73,10 +78,11 @@ def loop_gain(folder):
     return figures(text, ["dc_gain_db", "vth_v"])
 
 
-def packet_step(folder, code):
+def packet_run(folder, code):
+    """Packet, pedestal and integrating capacitance of one trim code, from dac_settle."""
     deck = block_deck("dac_settle", [(".param code=0", f".param code={code}")])
-    text = trim.run_deck(folder, "dac_settle", deck)
-    return figures(text, ["step_v", "tail_pct"])
+    text = trim.run_deck(folder, f"dac_settle_{code:02d}", deck)
+    return figures(text, PACKET_FIGURES)
 
 
 def trip_offset(record):
@@ -102,10 +108,11 @@ def comparator_offset(folder):
     return trip_offset(folder / "comparator_ramp.dat")
 
 
-def level_density(folder, code, level, step):
-    name = f"level{round(level * 1e8):03d}"
-    record = trim.run_levels(folder, code, LEVEL_CYCLES, (level,), name)
-    return trim.densities(record, code, LEVEL_CYCLES, (level,), step)[0]["density"]
+def transistor_levels(folder, code, step):
+    """Whole circuit at the five levels, one run, and its best-fit transfer."""
+    record = trim.run_levels(folder, code, LEVEL_CYCLES, LEVELS, "levels")
+    densities = [level["density"] for level in trim.densities(record, code, LEVEL_CYCLES, LEVELS, step)]
+    return densities, fit_transfer(LEVELS, densities)
 
 
 def agreement(modelled, transistors, full_scale):
@@ -154,65 +161,64 @@ def model_density(folder, parameters, level):
     return float(simulate(folder, name, run, MODEL_DC_COUNT, 1024).mean())
 
 
+def parameters_of(packet, loop, offset, vref):
+    """Model parameters from the block runs at one corner."""
+    ratio = packet["packet_step_v"] / vref
+    return {
+        "FULL_SCALE": packet["full_scale_ua"] * 1e-6,
+        "PEDESTAL": packet["pedestal_ua"] * 1e-6,
+        "RATIO": ratio,
+        "VREF": vref,
+        "SETTLING_ERROR": packet["tail_pct"] / 100,
+        "LEAK": ratio * 10 ** (-loop["dc_gain_db"] / 20),
+        "THRESHOLD": loop["vth_v"],
+        "OFFSET": offset,
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     try:
-        with ThreadPoolExecutor(max_workers=len(LEVELS) + 1) as pool:
-            # BLOCK RUNS AND TRIM SEARCH
-            loop = pool.submit(loop_gain, folder)
-            offset = pool.submit(comparator_offset, folder)
-            searched = {}
+        # BLOCK RUNS
+        # One ngspice at a time, so that three corners side by side run three.
+        loop = loop_gain(folder)
+        offset = comparator_offset(folder)
+        code, packets = trim.search(lambda code: packet_run(folder, code))
+        packet = packets[code]
+        step_ua = (packets[trim.code_of(15)]["full_scale_ua"] - packets[trim.code_of(0)]["full_scale_ua"]) / 15
+        parameters = parameters_of(packet, loop, offset, vref)
+        for key, value in parameters.items():
+            print(f"model {key} = {value:.6g}")
+        print(f"integrating capacitance {packet['cint_pf']:.4f} pF, trim step {step_ua:.4f} uA")
 
-            def measure(where, code, count):
-                searched[code] = trim.transfer(where, code, count)
-                return searched[code]
+        # SNDR ACROSS THE TRIM WINDOW
+        points = [(parameters["FULL_SCALE"] + share * step_ua * 1e-6, phase)
+                  for share in WINDOW_POINTS for phase in PHASES]
+        tones = [tone_sndr(folder, parameters, *point) for point in points]
+        for tone in tones:
+            print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.3f} rad: "
+                  f"SNDR {tone['sndr_db']:.2f} dB")
+        worst = spectrum.lowest(tones)
 
-            code = trim.search(folder, measure)
-            trimmed = searched[code]
-            step_ua = abs(searched[trim.code_of(15)]["full_scale_ua"]
-                          - searched[trim.code_of(0)]["full_scale_ua"]) / 15
-
-            # PACKET AND TRANSISTOR LEVELS AT THE TRIMMED CODE
-            packet = packet_step(folder, code)
-            levels = list(pool.map(lambda level: level_density(folder, code, level, packet["step_v"]), LEVELS))
-            loop, offset = loop.result(), offset.result()
-
-            ratio = packet["step_v"] / vref
-            parameters = {
-                "FULL_SCALE": trimmed["full_scale_ua"] * 1e-6,
-                "PEDESTAL": trimmed["pedestal_ua"] * 1e-6,
-                "RATIO": ratio,
-                "VREF": vref,
-                "SETTLING_ERROR": packet["tail_pct"] / 100,
-                "LEAK": ratio * 10 ** (-loop["dc_gain_db"] / 20),
-                "THRESHOLD": loop["vth_v"],
-                "OFFSET": offset,
-            }
-            for key, value in parameters.items():
-                print(f"model {key} = {value:.6g}")
-            print(f"trim step {step_ua:.4f} uA")
-
-            # SNDR ACROSS THE TRIM WINDOW
-            points = [(parameters["FULL_SCALE"] + share * step_ua * 1e-6, phase)
-                      for share in WINDOW_POINTS for phase in PHASES]
-            tones = list(pool.map(lambda point: tone_sndr(folder, parameters, *point), points))
-            for tone in tones:
-                print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.3f} rad: "
-                      f"SNDR {tone['sndr_db']:.2f} dB")
-            worst = spectrum.lowest(tones)
-
-            # DC AGREEMENT
-            modelled = list(pool.map(lambda level: model_density(folder, parameters, level), LEVELS))
-            differences = agreement(modelled, levels, trimmed["full_scale_ua"] * 1e-6)
+        # DC AGREEMENT
+        # The transistors only compare: nothing of the model comes from these runs.
+        transistors, fit = transistor_levels(folder, code, packet["packet_step_v"])
+        modelled = [model_density(folder, parameters, level) for level in LEVELS]
+        differences = agreement(modelled, transistors, fit["full_scale_ua"] * 1e-6)
     except (RecordError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for level, m, t, difference in zip(LEVELS, modelled, levels, differences):
+    for level, m, t, difference in zip(LEVELS, modelled, transistors, differences):
         print(f"level {level * 1e6:.2f} uA: transistors {t:.5f}, model {m:.5f}, difference {difference:+.4f} % FS")
+    print(f"predicted full scale {packet['full_scale_ua']:.4f} uA, pedestal {packet['pedestal_ua'] * 1e3:.1f} nA; "
+          f"transistors fitted {fit['full_scale_ua']:.4f} uA, {fit['zero_density'] * fit['full_scale_ua'] * 1e3:.1f} nA")
     print(f"code = {code}")
-    print(f"full_scale_ua = {trimmed['full_scale_ua']:.4f}")
+    print(f"full_scale_ua = {packet['full_scale_ua']:.4f}")
+    print(f"pedestal_na = {packet['pedestal_ua'] * 1e3:.2f}")
+    print(f"fitted_full_scale_ua = {fit['full_scale_ua']:.4f}")
+    print(f"fitted_pedestal_na = {fit['zero_density'] * fit['full_scale_ua'] * 1e3:.2f}")
     print(f"sndr_db = {worst['sndr_db']:.2f}")
     print(f"sndr_full_scale_ua = {worst['full_scale_ua']:.4f}")
     print(f"agreement_pct = {np.abs(differences).max():.4f}")

@@ -109,3 +109,32 @@ def test_model_density_halves_with_twice_the_full_scale(tmp_path):
 def test_model_tone_lands_near_the_first_order_figure(tmp_path):
     result = model.tone_sndr(tmp_path, MODEL, 5.3e-6, 0.0)
     assert 58 < result["sndr_db"] < 66
+
+
+# PARAMETERS FROM THE BLOCK RUNS
+
+PACKET = {"step_v": 0.2630, "tail_pct": 1e-4, "packet_step_v": 0.2625, "pedestal_step_v": 0.0030,
+          "cint_pf": 4.05, "full_scale_ua": 5.31, "pedestal_ua": 0.061}
+
+
+def test_parameters_take_full_scale_and_pedestal_from_the_packet_run():
+    parameters = model.parameters_of(PACKET, {"dc_gain_db": 70.0, "vth_v": 0.751}, 0.3e-3, 1.0)
+    assert parameters["FULL_SCALE"] == pytest.approx(5.31e-6)
+    assert parameters["PEDESTAL"] == pytest.approx(0.061e-6)
+    assert parameters["RATIO"] == pytest.approx(0.2625)
+    assert parameters["SETTLING_ERROR"] == pytest.approx(1e-6)
+    assert parameters["LEAK"] == pytest.approx(0.2625 * 10 ** (-70 / 20))
+    assert parameters["THRESHOLD"] == 0.751
+    assert parameters["OFFSET"] == 0.3e-3
+
+
+def test_parameters_scale_the_packet_step_with_the_reference():
+    parameters = model.parameters_of(PACKET, {"dc_gain_db": 70.0, "vth_v": 0.75}, 0.0, 0.5)
+    assert parameters["RATIO"] == pytest.approx(2 * 0.2625)
+    assert parameters["VREF"] == 0.5
+
+
+def test_packet_run_needs_every_figure():
+    text = "".join(f"{name} = {value}\n" for name, value in PACKET.items() if name != "cint_pf")
+    with pytest.raises(RecordError, match="cint_pf"):
+        model.figures(text, model.PACKET_FIGURES)
