@@ -1,9 +1,8 @@
-"""Full-scale trim: code search from short whole-circuit runs, then the trimmed transfer."""
+"""Full-scale trim: code search from short whole-circuit runs, and the transfer at the code found."""
 
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cahlux.records import RecordError, read_waveforms
@@ -26,7 +25,6 @@ PERIOD = 200e-9
 FIRST_EDGE = 10e-9
 SETTLE_CYCLES = 10
 SEARCH_CYCLES = 40
-FINAL_CYCLES = 120
 
 
 def weight(code):
@@ -149,42 +147,50 @@ def fit_code(record, code, count):
             "pedestal_ua": 1e6 * intercept / slope, "levels": (low, high)}
 
 
-def search(folder, measure=transfer):
-    """Both ends of the code range, then the predicted code and its neighbours."""
+def search(measure):
+    """Both ends of the code range, the code that a straight line between them predicts, and its
+    neighbour towards the target when the prediction misses by more than half a step.
+
+    measure(code) returns a dict with the code's full_scale_ua. Returns the code closest to the
+    target and every result by code.
+    """
     results = {}
 
-    def run(codes):
-        codes = [code for code in codes if code not in results]
-        with ThreadPoolExecutor(max_workers=len(codes) or 1) as pool:
-            for result in pool.map(lambda code: measure(folder, code, SEARCH_CYCLES), codes):
-                results[result["code"]] = result
-                print(f"search code {result['code']:04b}: full scale {result['full_scale_ua']:.4f} uA")
+    def run(weight_value):
+        code = code_of(weight_value)
+        if code not in results:
+            results[code] = measure(code)
+            print(f"search code {code:04b}: full scale {results[code]['full_scale_ua']:.4f} uA")
+        return results[code]["full_scale_ua"]
 
-    ends = [code_of(0), code_of(15)]
-    run(ends)
-    low, high = (results[code]["full_scale_ua"] for code in ends)
-    predicted = round(15 * (TARGET_UA - low) / (high - low))
-    near = [code_of(w) for w in range(max(predicted - 1, 0), min(predicted + 1, 15) + 1)]
-    run(near)
+    low, high = run(0), run(15)
+    if high <= low:
+        raise RecordError(f"full scale does not rise with the trim weight ({low:.4f} to {high:.4f} uA)")
+    step = (high - low) / 15
+    predicted = min(max(round((TARGET_UA - low) / step), 0), 15)
+    found = run(predicted)
+    if abs(found - TARGET_UA) > step / 2:
+        run(min(max(predicted + (1 if found < TARGET_UA else -1), 0), 15))
 
-    return min(results, key=lambda code: abs(results[code]["full_scale_ua"] - TARGET_UA))
+    best = min(results, key=lambda code: abs(results[code]["full_scale_ua"] - TARGET_UA))
+    return best, results
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        code = search(folder)
-        final = transfer(folder, code, FINAL_CYCLES)
+        code, results = search(lambda code: transfer(folder, code, SEARCH_CYCLES))
     except (RecordError, ValueError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    for level in final["levels"]:
+    chosen = results[code]
+    for level in chosen["levels"]:
         print(f"level {level['current'] * 1e6:.2f} uA: ones {level['ones']}, "
               f"residual {level['residual']:+.3f}, density {level['density']:.5f}")
     print(f"code = {code}")
-    print(f"full_scale_ua = {final['full_scale_ua']:.4f}")
-    print(f"range_ua = {final['range_ua']:.4f}")
+    print(f"full_scale_ua = {chosen['full_scale_ua']:.4f}")
+    print(f"range_ua = {chosen['range_ua']:.4f}")
     return 0
 
 

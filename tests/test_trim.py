@@ -61,23 +61,45 @@ def test_missing_record_fails(tmp_path):
 @pytest.mark.parametrize("offset", [+0.02, -0.02])
 def test_search_picks_the_code_closest_to_the_target(offset):
     # full scale linear in the weight, with one weight 0.02 uA from the target on either side
-    def measure(folder, code, count):
+    def measure(code):
         return {"code": code, "full_scale_ua": trim.TARGET_UA + offset + 0.12 * (trim.weight(code) - 7)}
 
-    assert trim.weight(trim.search(None, measure)) == 7
+    code, results = trim.search(measure)
+    assert trim.weight(code) == 7
+    assert sorted(trim.weight(code) for code in results) == [0, 7, 15]
 
 
 def test_search_picks_the_closer_of_two_neighbours_in_both_orders():
     for below, above in ((0.03, 0.09), (0.09, 0.03)):
         table = {6: trim.TARGET_UA - below, 7: trim.TARGET_UA + above}
 
-        def measure(folder, code, count):
+        def measure(code):
             weight = trim.weight(code)
             value = table.get(weight, trim.TARGET_UA + 0.12 * (weight - 6.5))
             return {"code": code, "full_scale_ua": value}
 
         expected = 6 if below < above else 7
-        assert trim.weight(trim.search(None, measure)) == expected
+        assert trim.weight(trim.search(measure)[0]) == expected
+
+
+def test_search_runs_the_neighbour_only_when_the_prediction_misses():
+    # the line between the ends predicts weight 9, but the real curve bends 1.5 steps lower there
+    def measure(code):
+        weight = trim.weight(code)
+        bend = -0.18 if weight == 9 else (-0.10 if weight == 10 else 0.0)
+        return {"code": code, "full_scale_ua": trim.TARGET_UA + 0.12 * (weight - 9) + bend}
+
+    code, results = trim.search(measure)
+    assert sorted(trim.weight(code) for code in results) == [0, 9, 10, 15]
+    assert trim.weight(code) == 10
+
+
+def test_search_fails_when_the_full_scale_does_not_rise():
+    def measure(code):
+        return {"code": code, "full_scale_ua": 6.0 - 0.1 * trim.weight(code)}
+
+    with pytest.raises(RecordError, match="does not rise"):
+        trim.search(measure)
 
 
 def test_photocurrent_steps_once_and_rises_in_time():
