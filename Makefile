@@ -72,3 +72,10 @@ crossings: $(VENV)/stamp $(LAYOUT)
 .PHONY: flow
 flow:
 	SIGNOFF_DIR=build/flow sh flow/run.sh
+
+# comparator trip-point spread over 30 mismatch samples at typical, once outside CI
+OFFSETS := build/offsets
+
+.PHONY: offsets
+offsets: $(VENV)/stamp $(LAYOUT)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim sweeps/offsets.toml comparator_ramp --corner tt --samples 30 -j 2 --out $(OFFSETS)
