@@ -70,7 +70,7 @@ xmbp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 .control
 set num_threads=1
 save v(p1) v(q) i(vavdd)
-tran 20p 2600n
+tran 20p 2600n 0 0.1n
 let half = vddc/2
 let worst = 0
 let failures = 0
