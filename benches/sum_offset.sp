@@ -70,7 +70,7 @@ XLATCH dvdd 0 outn outp q qb bs srlatch
 * ACCURACY
 * At the default reltol the dark rise at slow read 0.47 mV a cycle low (0.92% against
 * 1.07% at 1e-4 and at 1e-5).
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

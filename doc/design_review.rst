@@ -204,3 +204,97 @@ project, except where a run is named.
      - minor
      - Both stay as loads in the top cell.
      - ``phase_margin_sampling`` on the extracted core
+
+Third review round
+------------------
+
+After the second landing the plan gained the whole modulator drawn and the
+four-channel front end. The reviewer had the specification, the plan, the
+landed cells and their figures, and read the landing itself first. Findings 17
+to 22 bear on the landed design and are fixed. Findings 23 to 26 bear on the
+four-channel front end, which is not built yet, and are listed for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model took its full scale and pedestal from the whole circuit's
+       transfer at 0.5 and 4.5 uA, two of the five levels it was then compared
+       against, so the agreement row checked only the bend between the ends.
+     - serious
+     - ``dac_settle`` measures the packet and the pedestal as output steps a
+       cycle and the integrating capacitance with a known 1 uA into the
+       summing node. The model takes full scale and pedestal from these, finds
+       its own code from them, and the whole circuit only compares.
+     - ``model_agreement`` at every corner; the model bench prints its
+       predicted full scale and pedestal beside the fitted ones
+   * - The pedestal must cover the summing-node offset (Cdac x fclk x V,
+       6 nA a millivolt), but mismatch was sampled five times, on two
+       whole-circuit rows.
+     - serious
+     - ``sum_offset`` reads the dark charge a cycle and one packet in a short
+       block run, with 30 fixed-seed mismatch samples.
+     - project row ``dark_offset_3sigma`` (mean less three sigma); the
+       offset-runs note
+   * - The trim search read ones-density from the residual integrator charge,
+       which a tester cannot see.
+     - serious
+     - The datasheet's procedure counts the bitstream, with the count that
+       resolves half a trim step.
+     - trim-count note (``make trim-count``), at each corner, outside CI
+   * - CI failed in a clean clone on another machine of the same kind:
+       4567 s and about 540 CPU-minutes, three whole-circuit benches at
+       signoff's 30-minute time-out, up to 18 ngspice at once.
+     - serious
+     - About half the whole-circuit cycles: no trim search in the model
+       bench, the model-moving fault on ``dac_settle``, every command bench
+       one ngspice at a time, shorter settling and counts where the residual
+       charge allows, and the KLU solver in the whole-circuit decks.
+     - cycle table and CI time in the read-me; CI-time note in the design notes
+   * - At twice the schematic's cost a cycle, the first release's rows alone
+       take about 29.5 minutes, and the drawn leaves and the four-channel rows
+       add about 20 more.
+     - serious
+     - At most 1.5 times the schematic's cost a cycle once every leaf is
+       drawn, leaf configurations side by side, the four-channel top in place
+       of the single-channel top, the switch sequence in CI at M = 1 and
+       typical only.
+     - planned with the drawn leaves and the four-channel front end; the cycle
+       table counts today's benches
+   * - The top's LVS would fail on the route estimates held in the cells
+       (``cw_pad``, ``cw_comparator`` and twelve more in the clock generator,
+       DAC driver and comparator).
+     - serious
+     - The estimates are subcircuits in ``benches/routes.inc`` that each
+       bench places on the top's nets by their flattened names
+       (``xdut.p1``). The cells hold devices only.
+     - every bench; ``modulator_dc``, ``dac_settle``, ``dac_packet``,
+       ``comparator`` and ``ota_loop`` at tt gave the same figures to the last
+       printed digit before and after the move
+   * - A latch on ``clk`` moves the multiplexer about 1 ns after the rising
+       edge, while p2e falls 1.5 to 2 ns after it at slow, so about 3 fC is
+       trapped on the summing node.
+     - minor
+     - Retime ``ch`` on ``clk`` delayed by 10 to 40 ns, inside phase 1.
+     - planned for the four-channel front end
+   * - The first word after a reset holds about 49% of its value, and a
+       mode change off a word boundary spoils two words.
+     - minor
+     - Reset, a mode change and a fixed-channel change count as a switch,
+       aligned to a word boundary, one word dropped.
+     - planned for the sequencer
+   * - The per-channel rate was given as 39.06 kS/s / (4 (1 + M)), which is
+       the visit rate.
+     - minor
+     - A channel gives M words a visit, 8.68 kS/s at M = 8.
+     - planned for the sequencer's datasheet section
+   * - The T-switch rested on a leakage estimate about 3000 times too high
+       (2 nA at fast and 85 C against about 1 pA per um at Vgs = 0 from the
+       gm/ID table).
+     - minor
+     - One NMOS series switch. The leakage row stays.
+     - planned for the multiplexer
