@@ -186,7 +186,7 @@ def main():
         offset = comparator_offset(folder)
         code, packets = trim.search(lambda code: packet_run(folder, code))
         packet = packets[code]
-        step_ua = (packets[trim.code_of(15)]["full_scale_ua"] - packets[trim.code_of(0)]["full_scale_ua"]) / 15
+        step_ua = trim.weight_step(packets)
         parameters = parameters_of(packet, loop, offset, vref)
         for key, value in parameters.items():
             print(f"model {key} = {value:.6g}")

@@ -139,6 +139,8 @@ def densities(record, code, count, levels=LEVELS, step=None):
 def fit_code(record, code, count):
     """Full scale and range from a two-level record."""
     low, high = densities(record, code, count)
+    if high["ones"] >= count:
+        raise RecordError(f"code {code:04b} gives a one at every decision at {high['current'] * 1e6:.2f} uA")
     slope = (high["density"] - low["density"]) / (high["current"] - low["current"])
     if slope <= 0:
         raise RecordError(f"ones-density does not rise with current at code {code:04b}")
@@ -147,10 +149,21 @@ def fit_code(record, code, count):
             "pedestal_ua": 1e6 * intercept / slope, "levels": (low, high)}
 
 
+def weight_step(results):
+    """Full scale a weight step, between the two measured codes furthest apart, or from the
+    capacitor weights where only one code was measured."""
+    points = sorted((weight(code), result["full_scale_ua"]) for code, result in results.items())
+    (low_weight, low), (high_weight, high) = points[0], points[-1]
+    if high_weight == low_weight:
+        return high * STEP_FF / (BASE_FF + high_weight * STEP_FF)
+    return (high - low) / (high_weight - low_weight)
+
+
 def search(measure):
-    """Both ends of the code range, the code that a straight line between them predicts, and its
+    """The highest weight, the code that the capacitor weights predict from it, and its
     neighbour towards the target when the prediction misses by more than half a step.
 
+    The search starts from the top because the lowest weights saturate at 4.5 uA at fast.
     measure(code) returns a dict with the code's full_scale_ua. Returns the code closest to the
     target and every result by code.
     """
@@ -163,14 +176,13 @@ def search(measure):
             print(f"search code {code:04b}: full scale {results[code]['full_scale_ua']:.4f} uA")
         return results[code]["full_scale_ua"]
 
-    low, high = run(0), run(15)
-    if high <= low:
-        raise RecordError(f"full scale does not rise with the trim weight ({low:.4f} to {high:.4f} uA)")
-    step = (high - low) / 15
-    predicted = min(max(round((TARGET_UA - low) / step), 0), 15)
+    top = run(15)
+    predicted = min(max(round(15 - (top - TARGET_UA) / weight_step(results)), 0), 15)
     found = run(predicted)
-    if abs(found - TARGET_UA) > step / 2:
+    if abs(found - TARGET_UA) > weight_step(results) / 2:
         run(min(max(predicted + (1 if found < TARGET_UA else -1), 0), 15))
+    if weight_step(results) <= 0:
+        raise RecordError("full scale does not rise with the trim weight")
 
     best = min(results, key=lambda code: abs(results[code]["full_scale_ua"] - TARGET_UA))
     return best, results

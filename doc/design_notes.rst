@@ -123,7 +123,7 @@ Real-number model
   zero, and held DC inputs of 10 mV wrongly in some cycles. Runs at 0.05 ns
   and at 0.1 ns steps decided every cycle correctly, so the steps carried the
   regeneration through wrongly. The comparator bench never showed it, because
-  it runs at 20 ps. The ramp deck sets ``trtol=1``, which decides every cycle
+  it then ran at 20 ps (0.1 ns since, see below). The ramp deck sets ``trtol=1``, which decides every cycle
   of the DC cases correctly at a third of the cost of 0.1 ns steps, and the
   ramp runs 0.2 mV a cycle over 3 mV each way. Offsets read 0.30 mV at tt and
   slow and 0.40 mV at fast.
@@ -142,3 +142,73 @@ Real-number model
   bias block's copy of the master 0.5 um wide, 62% of the packet is left
   unsettled at tt, the delivered charge depends on the starting output, and
   the agreement reads 1.55 to 2.42% over the corners.
+- **Model fitted to its own comparison.** The first model bench took its full
+  scale and pedestal from the whole circuit at 0.5 and 4.5 uA, two of the five
+  levels it was then compared against, so the agreement (0.008 to 0.014% FS)
+  checked only the bend between the ends. ``dac_settle`` now reads the packet
+  and the pedestal as output steps a cycle at the decision instants, and the
+  integrating capacitance from a known 1 uA into the summing node (4.05 pF at
+  tt, the wiring between the plates included). The model takes these at each
+  code and finds its own code. In the first full run at the new settings
+  (sparse solver) the agreement read 0.20% FS at tt, 0.08% at slow and 0.14%
+  at fast, with predicted full scales 0.25% under, 0.07% over and 0.18% under
+  the whole circuit's fitted ones.
+- **Settling measure voided by an unsettled packet.** Under the bias fault the
+  ``dac_settle`` measure of the settling time found no crossing, because the
+  output never entered the 0.1% band. The run gave no value, and signoff does
+  not count a run without a value as a catch. The bench now takes the last
+  time point outside the band within phase 2, so an output still outside it
+  reads the whole phase (95.9 ns at tt under the fault). The normal figure
+  moved from 36.00 to 35.90 ns at tt, one 0.1 ns step.
+- **Trim search end saturated at fast.** At fast the lowest trim weight has a
+  full scale of about 4.05 uA, so the 4.5 uA level of the search's low end ran
+  every decision as a one and the fit read 4.22 uA. The search still found
+  0000 there, but only because the line through a wrong end landed on it. The
+  search now starts from the highest weight, predicts the code from the
+  capacitor weights, and measures its neighbour when the prediction misses by
+  more than half a step. A level with every decision a one fails the run.
+
+CI time
+-------
+
+- **CI ran over its budget on a slower machine.** A clean clone took 4567 s
+  and about 540 CPU-minutes on another 8-core machine of this kind, and three
+  whole-circuit benches reached signoff's 30-minute time-out. About 15,000
+  whole-circuit cycles ran, with up to 18 ngspice at once. We cut the work
+  with these levers, each checked in a full run:
+
+  - Pools. The ``model`` and ``trim`` benches ran six-wide pools at each
+    corner beside signoff's own runs. Every command bench now runs one ngspice
+    at a time, so signoff's limit of one run a core holds for the whole run.
+  - No whole-circuit trim search in the model. Before, the model bench ran the
+    trim search and five single-level runs, about 1150 whole-circuit cycles a
+    corner. It now runs ``dac_settle`` at two or three codes and the five
+    levels in one run of 250 cycles.
+  - The bias fault on ``dac_settle``. Before, it reran the whole model bench
+    at three corners (about 3450 cycles). Now it reruns ``dac_settle``, and
+    the three faults together took 106 s.
+  - Trim. The search ran up to five codes of 100 cycles and the found code
+    again with 120 counted cycles a level, about 760 cycles a corner. The
+    residual charge counts every packet, so the 40-cycle run of the found code
+    gives its figures, and the search runs two or three codes.
+  - Records. ``pd_bias`` counts 60 cycles a level in place of 120, and
+    ``modulator_dc`` settles 2 cycles a level in place of 10 (650 to 610
+    cycles). In the first run with them the dark ones-density read 0.915%
+    at slow (0.91% before), the photodiode node 7.98 mV at fast (7.98 mV),
+    the worst linearity 0.024% FS at fast (0.022% at slow before) and the
+    input range 5.265 uA at fast (5.27 uA).
+  - Comparator bench. A 0.1 ns step limit in place of 20 ps gave 0.794 ns at
+    tt and 2.472 ns at slow against 0.785 and 2.481 ns, at a fifth of the
+    cost.
+  - Solver. See the next note.
+
+- **Tolerances that moved the transfer.** We tried looser settings on 50
+  cycles of ``modulator_dc`` at tt, first at 0.5 uA and then at 4.5 uA, and
+  read the ones-density by residual charge. A 20 ns step limit took 12% of the
+  time points off but moved the density at 4.5 uA from 0.748744 to 0.752246
+  (+0.47%, more than the 0.15% margin of ``conversion_gain_tt``). reltol
+  2e-3, trtol 10 and chgtol 1e-13 each moved the density at 0.5 uA by 3 to
+  50%. A 10 ns limit moved it by 0.005% for 6% fewer points, too little to
+  take. The KLU solver read 0.748746 and took 15 to 30% off the time, so the
+  whole-circuit decks, ``dac_settle`` and ``sum_offset`` use it, and the
+  5 ns limit stays.

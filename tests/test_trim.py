@@ -58,48 +58,56 @@ def test_missing_record_fails(tmp_path):
         trim.fit_code(tmp_path / "none.dat", 0, COUNT)
 
 
+def on_the_weights(full_scale_at_7):
+    """Full scale that follows the capacitor weights exactly, with a given value at weight 7."""
+    scale = full_scale_at_7 / (trim.BASE_FF + 7 * trim.STEP_FF)
+    return lambda weight: scale * (trim.BASE_FF + weight * trim.STEP_FF)
+
+
 @pytest.mark.parametrize("offset", [+0.02, -0.02])
-def test_search_picks_the_code_closest_to_the_target(offset):
-    # full scale linear in the weight, with one weight 0.02 uA from the target on either side
-    def measure(code):
-        return {"code": code, "full_scale_ua": trim.TARGET_UA + offset + 0.12 * (trim.weight(code) - 7)}
-
-    code, results = trim.search(measure)
+def test_search_takes_a_good_prediction_without_its_neighbour(offset):
+    curve = on_the_weights(trim.TARGET_UA + offset)
+    code, results = trim.search(lambda code: {"code": code, "full_scale_ua": curve(trim.weight(code))})
     assert trim.weight(code) == 7
-    assert sorted(trim.weight(code) for code in results) == [0, 7, 15]
+    assert sorted(trim.weight(code) for code in results) == [7, 15]
 
 
-def test_search_picks_the_closer_of_two_neighbours_in_both_orders():
-    for below, above in ((0.03, 0.09), (0.09, 0.03)):
-        table = {6: trim.TARGET_UA - below, 7: trim.TARGET_UA + above}
+@pytest.mark.parametrize("miss, neighbour", [(+0.07, 6), (-0.07, 8)])
+def test_search_runs_the_neighbour_towards_the_target_in_both_directions(miss, neighbour):
+    # weight 7 is predicted but reads 0.07 uA off, the neighbour 0.03 uA the other side
+    curve = on_the_weights(trim.TARGET_UA)
+    table = {7: trim.TARGET_UA + miss, neighbour: trim.TARGET_UA - 0.03 * np.sign(miss)}
 
-        def measure(code):
-            weight = trim.weight(code)
-            value = table.get(weight, trim.TARGET_UA + 0.12 * (weight - 6.5))
-            return {"code": code, "full_scale_ua": value}
-
-        expected = 6 if below < above else 7
-        assert trim.weight(trim.search(measure)[0]) == expected
-
-
-def test_search_runs_the_neighbour_only_when_the_prediction_misses():
-    # the line between the ends predicts weight 9, but the real curve bends 1.5 steps lower there
     def measure(code):
         weight = trim.weight(code)
-        bend = -0.18 if weight == 9 else (-0.10 if weight == 10 else 0.0)
-        return {"code": code, "full_scale_ua": trim.TARGET_UA + 0.12 * (weight - 9) + bend}
+        return {"code": code, "full_scale_ua": table.get(weight, curve(weight))}
 
     code, results = trim.search(measure)
-    assert sorted(trim.weight(code) for code in results) == [0, 9, 10, 15]
-    assert trim.weight(code) == 10
+    assert sorted(trim.weight(code) for code in results) == sorted([7, neighbour, 15])
+    assert trim.weight(code) == neighbour
+
+
+def test_weight_step_between_the_codes_furthest_apart():
+    results = {trim.code_of(15): {"full_scale_ua": 6.20}, trim.code_of(6): {"full_scale_ua": 5.26},
+               trim.code_of(7): {"full_scale_ua": 5.37}}
+    assert trim.weight_step(results) == pytest.approx(0.94 / 9)
+    alone = {trim.code_of(15): {"full_scale_ua": 6.20}}
+    assert trim.weight_step(alone) == pytest.approx(6.20 * trim.STEP_FF / (trim.BASE_FF + 15 * trim.STEP_FF))
 
 
 def test_search_fails_when_the_full_scale_does_not_rise():
     def measure(code):
-        return {"code": code, "full_scale_ua": 6.0 - 0.1 * trim.weight(code)}
+        return {"code": code, "full_scale_ua": 6.0 + 0.05 * (15 - trim.weight(code))}
 
     with pytest.raises(RecordError, match="does not rise"):
         trim.search(measure)
+
+
+def test_a_level_with_every_decision_a_one_fails(tmp_path):
+    # a full scale of 4.0 uA cannot reach 4.5 uA
+    record = write_trim_record(tmp_path / "run.dat", 4.0e-6, 0)
+    with pytest.raises(RecordError, match="every decision"):
+        trim.fit_code(record, 0, COUNT)
 
 
 def test_photocurrent_steps_once_and_rises_in_time():
