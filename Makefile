@@ -79,3 +79,13 @@ OFFSETS := build/offsets
 .PHONY: offsets
 offsets: $(VENV)/stamp $(LAYOUT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim sweeps/offsets.toml comparator_ramp --corner tt --samples 30 -j 2 --out $(OFFSETS)
+
+# trim codes from bit counts against the residual charge, on transistors at
+# three corners side by side, once outside CI
+TRIM_COUNT := build/trim_count
+
+.PHONY: trim-count
+trim-count: $(VENV)/stamp $(LAYOUT)
+	mkdir -p $(TRIM_COUNT)
+	printf '%s\n' tt slow fast | PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 3 -n 1 sh -c \
+	  'signoff sim sweeps/trim_count.toml trim_count --corner $$0 --out $(TRIM_COUNT)/$$0 > $(TRIM_COUNT)/$$0.log 2>&1; status=$$?; echo "== $$0"; cat $(TRIM_COUNT)/$$0/spec/trim_count/$$0/command.log || status=1; exit $$status'

@@ -73,3 +73,14 @@ def garble(record, line=100):
     lines = record.read_text().splitlines()
     lines[line] = lines[line].replace("e", "x", 1)
     record.write_text("\n".join(lines) + "\n")
+
+
+def write_trim_record(path, time, out, bits, code=0, rows=None):
+    """A whole-circuit record as the trim decks write it, with the trim inputs at a code."""
+    inputs = [1.8 * ((code >> bit) & 1) * np.ones_like(time) for bit in (3, 2, 1, 0)]
+    table = np.column_stack([time, out, bits] + inputs)[:rows]
+    with open(path, "w") as handle:
+        handle.write(" time out bs trim3 trim2 trim1 trim0\n")
+        for row in table:
+            handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
+    return path

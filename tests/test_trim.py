@@ -3,6 +3,7 @@ import pytest
 
 from cahlux import trim
 from cahlux.records import RecordError
+import synthetic
 from synthetic import modulator_record
 
 LEVELS = list(trim.LEVELS)
@@ -11,13 +12,7 @@ COUNT = trim.SEARCH_CYCLES
 
 def write_trim_record(path, full_scale, code_inputs, rows=None):
     time, out, bits = modulator_record(LEVELS, full_scale=full_scale, count=COUNT)
-    inputs = [1.8 * ((code_inputs >> bit) & 1) * np.ones_like(time) for bit in (3, 2, 1, 0)]
-    table = np.column_stack([time, out, bits] + inputs)[:rows]
-    with open(path, "w") as handle:
-        handle.write(" time out bs trim3 trim2 trim1 trim0\n")
-        for row in table:
-            handle.write(" ".join(f"{x: .8e}" for x in row) + "\n")
-    return path
+    return synthetic.write_trim_record(path, time, out, bits, code_inputs, rows)
 
 
 def test_code_0000_is_the_untrimmed_packet():
