@@ -75,6 +75,13 @@ def garble(record, line=100):
     record.write_text("\n".join(lines) + "\n")
 
 
+def truncate(record, keep):
+    """Cuts a record to its first lines, as a run stopped early would leave it; keep may be negative."""
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:keep]) + "\n")
+    return record
+
+
 def write_trim_record(path, time, out, bits, code=0, rows=None):
     """A whole-circuit record as the trim decks write it, with the trim inputs at a code."""
     inputs = [1.8 * ((code >> bit) & 1) * np.ones_like(time) for bit in (3, 2, 1, 0)]

@@ -3,6 +3,7 @@ import pytest
 
 from cahlux import model
 from cahlux.records import RecordError
+from synthetic import truncate
 
 VTH = 0.75
 
@@ -53,8 +54,7 @@ def test_ramp_without_a_crossing_fails(tmp_path):
 
 def test_truncated_ramp_fails(tmp_path):
     path = write_ramp(tmp_path / "ramp.dat", 0.0)
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    truncate(path, len(path.read_text().splitlines()) // 2)
     with pytest.raises(RecordError):
         model.trip_offset(path)
 

@@ -3,7 +3,7 @@ import pytest
 
 from cahlux import offset, ramp
 from cahlux.records import RecordError
-from synthetic import garble
+from synthetic import garble, truncate
 from test_model import write_ramp
 
 PERIOD = 200e-9
@@ -113,9 +113,7 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
 
 def test_truncated_record_fails(tmp_path):
     write_bench(tmp_path, rise=3e-3, step=0.3)
-    record = tmp_path / "sum_offset.dat"
-    lines = record.read_text().splitlines()
-    record.write_text("\n".join(lines[:-60]) + "\n")
+    truncate(tmp_path / "sum_offset.dat", -60)
     with pytest.raises(RecordError):
         offset.measure(tmp_path, "sum_offset")
 

@@ -3,7 +3,7 @@ import pytest
 
 from cahlux import pdbias
 from cahlux.records import RecordError
-from synthetic import VTH, garble, modulator_record, schedule_text
+from synthetic import VTH, garble, modulator_record, schedule_text, truncate
 
 PERIOD = 200e-9
 GRID = 5e-9
@@ -72,9 +72,7 @@ def test_missing_record_fails(tmp_path, monkeypatch):
 
 def test_truncated_record_fails(tmp_path):
     write_bench(tmp_path, (-0.003, -0.007), (0.4e-3, 0.5e-3))
-    record = tmp_path / "pd_bias.dat"
-    lines = record.read_text().splitlines()
-    record.write_text("\n".join(lines[:-300]) + "\n")
+    truncate(tmp_path / "pd_bias.dat", -300)
     with pytest.raises(RecordError):
         pdbias.measure(tmp_path, "pd_bias")
 

@@ -3,7 +3,7 @@ import pytest
 
 from cahlux import residual
 from cahlux.records import RecordError
-from synthetic import garble, modulator_record, write_record
+from synthetic import garble, modulator_record, truncate, write_record
 
 LEVELS = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6]
 
@@ -72,8 +72,7 @@ def test_missing_record_fails(tmp_path, capsys, monkeypatch):
 
 def test_truncated_record_fails(ideal):
     record = ideal / "modulator_dc.dat"
-    lines = record.read_text().splitlines()
-    record.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    truncate(record, len(record.read_text().splitlines()) // 2)
     with pytest.raises(RecordError):
         residual.measure(ideal, "modulator_dc")
 
