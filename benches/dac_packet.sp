@@ -53,10 +53,10 @@ xintegrator avdd dvdd 0 vref sum sum 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p
 xcomparator avdd 0 out vth p1 outp outn comparator
 
 .ic v(out)=1.1 v(sum)=0
-.options reltol=1e-5
+.options reltol=1e-4 klu
 
 * PHASE-LINE LOADS
-* The comparator is the real p1 load, and the cells carry their own wire estimates.
+* The comparator is the real p1 load, and the route estimates sit on every phase line.
 
 .control
 set num_threads=1

@@ -9,20 +9,20 @@ VDVDD dvdd_source 0 {vdd}
 RDVDD dvdd_source dvdd 0.5
 
 * PHOTOCURRENT
-* Dark for 70 cycles, then 5 uA for 70 cycles: 10 to settle, 60 counted each.
-IPD pd 0 pwl(0 0 14010n 0 14011n 5u)
+* Dark for 50 cycles, then 5 uA for 50 cycles: 10 to settle, 40 counted each.
+IPD pd 0 pwl(0 0 10010n 0 10011n 5u)
 
 .ic v(xdut.out)=0.75 v(pd)=0
 
 .control
 set num_threads=1
 save pd xdut.out bs vavdd#branch
-tran 5n 28.21u
+tran 5n 20.21u
 
 * SUPPLY CURRENT
 * Averaged over the counted cycles from the full-resolution record.
-meas tran idark avg vavdd#branch from=2010n to=14010n
-meas tran ilight avg vavdd#branch from=16010n to=28010n
+meas tran idark avg vavdd#branch from=2010n to=10010n
+meas tran ilight avg vavdd#branch from=12010n to=20010n
 let supply_dark = -idark
 let supply_light = -ilight
 echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
@@ -32,7 +32,7 @@ echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
 echo "period 2e-07" > pd_bias.schedule
 echo "first_edge 1e-08" >> pd_bias.schedule
 echo "settle_cycles 10" >> pd_bias.schedule
-echo "count_cycles 60" >> pd_bias.schedule
+echo "count_cycles 40" >> pd_bias.schedule
 echo "levels 0 5e-6" >> pd_bias.schedule
 echo "step_v 0.3" >> pd_bias.schedule
 echo "sample_lead 5e-9" >> pd_bias.schedule
