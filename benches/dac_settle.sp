@@ -1,9 +1,5 @@
 dac_settle: one full packet from the highest output before a packet, with the plate-A kick, then the packet, pedestal and integrating capacitance a cycle
 
-* SOLVER
-* KLU, as in the whole-circuit benches. The figures at tt moved by less than 0.01%.
-.options klu
-
 * SUPPLIES
 VAVDD avdd_source 0 {vdd}
 RAVDD avdd_source avdd 0.5

@@ -2,6 +2,11 @@ modulator_dc: whole circuit at five DC photocurrents, ones-density by residual c
 .include ../cells/cahlux.spice
 .include whole_circuit.inc
 
+* SOLVER
+* KLU in place of the default sparse solver takes 15 to 30% off a cycle, with every
+* figure of this bench within a tenth of its margin of the sparse run.
+.options klu
+
 * SUPPLIES
 VAVDD avdd_source 0 {vdd}
 RAVDD avdd_source avdd 0.5

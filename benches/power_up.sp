@@ -2,6 +2,11 @@ power_up: supplies ramp from zero at zero photocurrent, time until the loop regu
 .include ../cells/cahlux.spice
 .include whole_circuit.inc
 
+* SOLVER
+* The default sparse solver, unlike the other whole-circuit benches. Under KLU the slow
+* corner fired no packet during the supply ramp in place of nine, and started up in
+* 26.6 us in place of 53.2 us, so the two solvers do not give comparable figures here.
+
 * SUPPLIES
 * Both supplies ramp from 0 to vdd in 10 us while the clock and master current run.
 VAVDD avdd_source 0 pwl(0 0 10u {vdd})

@@ -1,8 +1,3 @@
-* SOLVER
-* KLU in place of the default sparse solver takes 15 to 30% off a cycle. Over 45 cycles
-* at 4.5 uA the ones-density read 0.748746 against 0.748744.
-.options klu
-
 * CLOCK, REFERENCE AND MASTER CURRENT
 * The first rising clock edge crosses 50% at 10 ns.
 VCLK clk_source 0 pulse(0 {vdd} 9.5n 1n 1n 99n 200n)

@@ -70,6 +70,7 @@ def deck(code, count, levels, name):
 .include {os.environ['SIGNOFF_NETLIST']}
 {top_cell()}
 .include {ROOT / 'benches' / 'whole_circuit.inc'}
+.options klu
 
 VAVDD avdd_source 0 {{vdd}}
 RAVDD avdd_source avdd 0.5

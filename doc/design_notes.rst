@@ -183,7 +183,7 @@ CI time
   - No whole-circuit trim search in the model. Before, the model bench ran the
     trim search and five single-level runs, about 1150 whole-circuit cycles a
     corner. It now runs ``dac_settle`` at two or three codes and the five
-    levels in one run of 250 cycles.
+    levels in one run of 200 cycles (30 counted a level).
   - The bias fault on ``dac_settle``. Before, it reran the whole model bench
     at three corners (about 3450 cycles). Now it reruns ``dac_settle``, and
     the three faults together took 106 s.
@@ -191,15 +191,20 @@ CI time
     again with 120 counted cycles a level, about 760 cycles a corner. The
     residual charge counts every packet, so the 40-cycle run of the found code
     gives its figures, and the search runs two or three codes.
-  - Records. ``pd_bias`` counts 60 cycles a level in place of 120, and
-    ``modulator_dc`` settles 2 cycles a level in place of 10 (650 to 610
-    cycles). In the first run with them the dark ones-density read 0.915%
-    at slow (0.91% before), the photodiode node 7.98 mV at fast (7.98 mV),
-    the worst linearity 0.024% FS at fast (0.022% at slow before) and the
-    input range 5.265 uA at fast (5.27 uA).
+  - Records. ``modulator_dc`` settles 2 cycles a level in place of 10 (650 to
+    610 cycles), and ``pd_bias`` counts 60 cycles a level in place of 120. In
+    the first run with them the dark ones-density read 0.915% at slow (0.91%
+    before), the photodiode node 7.98 mV at fast (7.98 mV), the worst
+    linearity 0.024% FS at fast (0.022% at slow before) and the input range
+    5.265 uA at fast (5.27 uA). ``pd_bias`` then went to 40 counted cycles
+    (100 cycles in all), which read 7.147 mV and 1.020% at tt against 7.145 mV
+    and 1.019% at 60.
   - Comparator bench. A 0.1 ns step limit in place of 20 ps gave 0.794 ns at
     tt and 2.472 ns at slow against 0.785 and 2.481 ns, at a fifth of the
     cost.
+  - ``dac_packet`` at reltol 1e-4 with KLU in place of 1e-5 took half the
+    time. At tt and fast the gaps, the order margin and the edges moved by
+    0.005 ns at most and the lowest plate B by 0.015 mV.
   - Solver. See the next note.
 
 - **Tolerances that moved the transfer.** We tried looser settings on 50
@@ -209,6 +214,22 @@ CI time
   (+0.47%, more than the 0.15% margin of ``conversion_gain_tt``). reltol
   2e-3, trtol 10 and chgtol 1e-13 each moved the density at 0.5 uA by 3 to
   50%. A 10 ns limit moved it by 0.005% for 6% fewer points, too little to
-  take. The KLU solver read 0.748746 and took 15 to 30% off the time, so the
-  whole-circuit decks, ``dac_settle`` and ``sum_offset`` use it, and the
-  5 ns limit stays.
+  take. The KLU solver read 0.748746 and took 15 to 30% off the time, and
+  the 5 ns limit stays.
+- **KLU moved the start-up and the model.** We ran the whole configuration
+  with the sparse solver and again with KLU in the whole-circuit decks,
+  ``dac_settle`` and ``sum_offset``. The ``modulator_dc``, ``pd_bias``,
+  ``trim`` and ``sum_offset`` figures moved by less than a tenth of their
+  margins (linearity 0.012 to 0.015% FS at slow, trimmed full scale by
+  0.0003 uA, the three-sigma dark density 0.549 to 0.548%). Two did not. At
+  slow ``power_up`` fired no packet during the supply ramp in place of nine
+  and read 26.6 us in place of 53.2 us. Under KLU ``dac_settle`` predicted
+  5.3533 uA at code 1001 at tt in place of 5.3507 uA, which moved the
+  agreement from 0.20 to 0.14% FS and the lowest SNDR of the window from 59.97
+  to 60.48 dB. ``power_up`` and ``dac_settle`` therefore stay on the sparse
+  solver, and the other whole-circuit decks and ``sum_offset`` use KLU.
+  The count of stray packets during the ramp, and with it the start-up time,
+  follows numerical detail, so the 53.2 us at slow is one draw of it, not a
+  bound. The SNDR of a first-order loop changes by up to 1.5 dB for a 0.05%
+  change of full scale at one tone phase, which is why the row takes the
+  lowest of fifteen points.
