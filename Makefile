@@ -42,10 +42,10 @@ sweep: $(VENV)/stamp
 	PYTHONPATH=$(CURDIR) $(VPY) tools/plot_sndr.py $(SWEEP) doc/sndr_full_scale.png
 
 # whole circuit on transistors at typical: ones-density at five photocurrents
-# The post step's level lines land in its post.log, not on the terminal, so they
+# The bench's level lines land in its command.log, not on the terminal, so they
 # are printed from there after the run. A missing log or level line fails the target.
 CONVERT := build/convert
-CONVERT_LOG := $(CONVERT)/spec/modulator_dc/tt/post.log
+CONVERT_LOG := $(CONVERT)/spec/modulator_dc/tt/command.log
 
 convert: $(VENV)/stamp $(LAYOUT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/cahlux.toml modulator_dc --corner tt --out $(CONVERT); \

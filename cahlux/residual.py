@@ -1,13 +1,9 @@
 """Ones-density by residual charge, and the DC transfer fit of the modulator."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 from scipy import stats
 
-from cahlux.records import (RecordError, bench_main, counted_cycles, decisions, read_schedule,
-                            read_waveforms, sample)
+from cahlux.records import RecordError, counted_cycles, decisions, sample
 
 FULL_SCALE_INPUT = 5e-6  # the specification's input range, for % FS
 SCHEDULE_KEYS = ("period", "first_edge", "settle_cycles", "count_cycles",
@@ -67,15 +63,6 @@ def fit_transfer(currents, densities):
     }
 
 
-def measure(folder, bench):
-    folder = Path(folder)
-    schedule = read_schedule(folder / f"{bench}.schedule", SCHEDULE_KEYS)
-    time, waves = read_waveforms(folder / f"{bench}.dat", ["out", "bs"])
-    levels = level_densities(time, waves["out"], waves["bs"], schedule)
-    fit = fit_transfer([lv["current"] for lv in levels], [lv["density"] for lv in levels])
-    return levels, fit
-
-
 def report(result):
     levels, fit = result
     for lv in levels:
@@ -87,11 +74,3 @@ def report(result):
     print(f"zero_density = {fit['zero_density']:.5f}")
     print(f"out_min_v = {min(lv['out_min'] for lv in levels):.4f}")
     print(f"out_max_v = {max(lv['out_max'] for lv in levels):.4f}")
-
-
-def main(argv):
-    return bench_main(argv, "residual", measure, report)
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

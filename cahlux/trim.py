@@ -35,11 +35,11 @@ def code_of(weight_value):
     return weight_value ^ PATTERN
 
 
-def schedule(count, levels=LEVELS):
+def schedule(count, levels=LEVELS, settle=SETTLE_CYCLES):
     return {
         "period": [PERIOD],
         "first_edge": [FIRST_EDGE],
-        "settle_cycles": [SETTLE_CYCLES],
+        "settle_cycles": [settle],
         "count_cycles": [count],
         "levels": list(levels),
         "sample_lead": [5e-9],
@@ -53,9 +53,9 @@ def top_cell():
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def photocurrent(count, levels=LEVELS):
+def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
     """DC levels, each held for its settling and counted cycles."""
-    span = (SETTLE_CYCLES + count) * PERIOD
+    span = (settle + count) * PERIOD
     points = []
     for level, current in enumerate(levels):
         start = 0.0 if level == 0 else FIRST_EDGE + level * span + 1e-9
@@ -63,8 +63,8 @@ def photocurrent(count, levels=LEVELS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(code, count, levels, name):
-    stop = FIRST_EDGE + len(levels) * (SETTLE_CYCLES + count) * PERIOD + PERIOD
+def deck(code, count, levels, name, settle=SETTLE_CYCLES):
+    stop = FIRST_EDGE + len(levels) * (settle + count) * PERIOD + PERIOD
     return f"""whole-circuit run at code {code:04b}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -76,7 +76,7 @@ VAVDD avdd_source 0 {{vdd}}
 RAVDD avdd_source avdd 0.5
 VDVDD dvdd_source 0 {{vdd}}
 RDVDD dvdd_source dvdd 0.5
-IPD pd 0 {photocurrent(count, levels)}
+IPD pd 0 {photocurrent(count, levels, settle)}
 .ic v(xdut.out)=0.75 v(pd)=0
 
 .control
@@ -110,10 +110,10 @@ def run_deck(folder, name, text):
     return result.stdout
 
 
-def run_levels(folder, code, count, levels=LEVELS, name=None):
+def run_levels(folder, code, count, levels=LEVELS, name=None, settle=SETTLE_CYCLES):
     """Run the whole circuit at one code, and return its record."""
     name = name or f"code{code:02d}_{count}"
-    run_deck(folder, name, deck(code, count, levels, name))
+    run_deck(folder, name, deck(code, count, levels, name, settle))
     return folder / f"{name}.dat"
 
 
@@ -122,7 +122,7 @@ def transfer(folder, code, count):
     return fit_code(run_levels(folder, code, count), code, count)
 
 
-def densities(record, code, count, levels=LEVELS, step=None):
+def densities(record, code, count, levels=LEVELS, step=None, settle=SETTLE_CYCLES):
     """Ones-density of every level, after checking the code that the run saw."""
     inputs = [f"trim{bit}" for bit in (3, 2, 1, 0)]
     time, waves = read_waveforms(record, ["out", "bs"] + inputs)
@@ -131,7 +131,7 @@ def densities(record, code, count, levels=LEVELS, step=None):
     if applied != code:
         raise RecordError(f"the run at code {code:04b} saw trim inputs {applied:04b}")
 
-    plan = schedule(count, levels)
+    plan = schedule(count, levels, settle)
     plan["step_v"] = [step or float(os.environ.get("SIGNOFF_VREF", "1.0"))
                       * (BASE_FF + STEP_FF * weight(code)) / CINT_FF]
     return level_densities(time, waves["out"], waves["bs"], plan)

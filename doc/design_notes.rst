@@ -141,7 +141,8 @@ Real-number model
   22 dB. The planted fault starves the OTA instead. With the
   bias block's copy of the master 0.5 um wide, 62% of the packet is left
   unsettled at tt, the delivered charge depends on the starting output, and
-  the agreement reads 1.55 to 2.42% over the corners.
+  the agreement reads 1.55 to 2.42% over the corners. Since the model takes
+  its parameters from ``dac_settle``, the fault is caught there (CI time, below).
 - **Model fitted to its own comparison.** The first model bench took its full
   scale and pedestal from the whole circuit at 0.5 and 4.5 uA, two of the five
   levels it was then compared against, so the agreement (0.008 to 0.014% FS)
@@ -205,6 +206,18 @@ CI time
   - ``dac_packet`` at reltol 1e-4 with KLU in place of 1e-5 took half the
     time. At tt and fast the gaps, the order margin and the edges moved by
     0.005 ns at most and the lowest plate B by 0.015 mV.
+  - ``power_up`` ends 25 cycles after the loop has regulated for 100
+    decisions in a row with two packets, read as the post step reads them, and
+    runs all 650 cycles when it has not. At slow it ended at 95 us and read
+    53.21 us with nine packets in the ramp, as the full record did, and at tt
+    it ended at 65 us and read 31.21 us against 31.01 us (one cycle, from the
+    time steps that the pauses force).
+  - ``modulator_dc`` alone at slow took 398 s on this machine. The slower
+    machine ran ``power_up`` at tt alone at 1.3 s a cycle, and this one at
+    about 0.58 s a cycle (325 cycles in 188 s), so the slower machine would
+    take about 15 minutes, half the bench's 30-minute time-out. It is now a command bench that runs the first three levels and
+    the last two in two runs side by side with the trim bench's decks, so its
+    longest run is 366 cycles.
   - Solver. See the next note.
 
 - **Tolerances that moved the transfer.** We tried looser settings on 50

@@ -18,13 +18,13 @@ COLOURS = {"tt": "#2050a0", "slow": "#c03030", "fast": "#207020"}
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the spec folder of a signoff run, holding modulator_dc/CORNER/post.log")
+    parser.add_argument("run", help="the spec folder of a signoff run, holding modulator_dc/CORNER/command.log")
     parser.add_argument("png")
     args = parser.parse_args()
 
     figure, (transfer, deviation) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     for corner, colour in COLOURS.items():
-        log = Path(args.run) / "modulator_dc" / corner / "post.log"
+        log = Path(args.run) / "modulator_dc" / corner / "command.log"
         levels = LEVEL.findall(log.read_text()) if log.is_file() else []
         if len(levels) != 5:
             raise SystemExit(f"plot_transfer: {log} holds {len(levels)} level lines, expected 5")
