@@ -345,18 +345,37 @@ target is 5.30 uA.
 .. image:: sndr_full_scale.png
 
 The trim weight is ``trim`` xor 1110, so 0000 gives the untrimmed packet and
-the codes span 0.76 to 1.02 of it in steps of 1.72%. We trim each part as
-follows:
+the codes span 0.76 to 1.02 of it in steps of 1.72%. We trim each part from
+its bitstream:
 
-- Run the part at 0.5 and 4.5 uA and read the ones-density of each level, at
-  codes 1110 and 0001, the two ends of the range.
-- Interpolate the code whose full scale is nearest 5.30 uA, and measure it and
-  its two neighbours.
-- Keep the code whose full scale is nearest 5.30 uA. Every corner reaches
-  5.22 to 5.38 uA.
+- Hold 0.5 uA, wait 10 clocks and count the ones of the next 384 clocks, then
+  do the same at 4.5 uA. The full scale is 4 uA x 384 over the difference of
+  the two counts.
+- Measure code 0001, the highest weight. The capacitor weights give a step of
+  FS(0001) x 20.6 / 1220.6, and the predicted weight is
+  ``round(15 - (FS(0001) - 5.30) / step)``. Measure that code.
+- If its full scale misses 5.30 uA by more than half the step between the two
+  measured codes, measure its neighbour towards 5.30 uA.
+- Keep the code whose full scale is nearest 5.30 uA.
 
-The ``trim`` and ``model`` benches run exactly this search on the whole
-circuit, with 40 counted cycles a level.
+A first-order loop's count over N clocks is within one of N times its
+density, so with 384 clocks the full scale is within 0.69% of itself at
+5.30 uA, inside half the smallest step (0.85%, at fast). The decimator can
+serve in place of the count: drop the first three words after each step of
+the current and divide the sum of the next three by 49152. The search starts
+from the top, because at fast the lowest weights cannot reach 4.5 uA.
+
+Run on transistors at tt, slow and fast with these counts (``make
+trim-count``, the trim-count note in ``doc/``), the search keeps 1000, 1110
+and 0000, the codes that the ``trim`` bench finds from the residual charge.
+The margins are thin (the target lies 0.008 to 0.027 uA from the midpoint of
+the two nearest codes), so a count error can leave a part on the neighbour of
+its best code. At the three corners both contending codes lie inside 5.22 to
+5.38 uA.
+The ``trim`` bench runs the same search on the whole circuit with 40 counted
+cycles a level read by residual charge, which a tester cannot see, and the
+``model`` bench runs it on the full scales that it predicts from
+``dac_settle``.
 
 Spectrum
 --------
@@ -367,9 +386,10 @@ The plot is the model at tt at the trimmed full scale and the first tone phase
 (61.8 dB). The row takes the lowest point of the window, 61.0 dB at 5.31 uA.
 
 The real-number model (``model/cahlux.sv``) runs in Icarus with the block
-parameters of its corner: the leak from the OTA gain in the loop, the settling
-error and the step at the end of phase 2, the comparator offset from a slow
-ramp, and the packet, pedestal and capacitor ratio at the trimmed code. It
+parameters of its corner: the leak from the OTA gain in the loop, the
+settling error at the end of phase 2, the comparator offset from a slow ramp,
+and the packet, pedestal and capacitor ratio from ``dac_settle``, at the code
+that its own search finds on those predicted full scales. It
 runs 2^17 decisions of a -3 dBFS (of 5 uA) tone at 991.8 Hz, the coherent
 neighbour of 1 kHz, after 4096 decisions of settling, and the SNDR is taken
 at OSR 128 with a Hann window. The ``sndr`` row is the lowest over five full

@@ -86,11 +86,20 @@ model's sweep of SNDR against full scale at the typical block parameters
 stays at 60 dB or more from 5.20 uA, the lowest full scale that keeps the input
 range, to 5.40 uA. The deep dips of the sweep lie at 6.37 to 6.50 uA and above,
 where untrimmed parts of the high-cap corner fall. The `trim`
-bench finds the code from short whole-circuit runs at 0.5 and 4.5 uA: both
-ends of the range, then the predicted code and its neighbours, and the code
-closest to the target is run once more with 120 counted cycles a level. The
+bench finds the code from short whole-circuit runs at 0.5 and 4.5 uA, each
+with 40 counted cycles a level read by residual charge: the highest code
+(0001), then the code that the capacitor weights predict from it, and that
+code's neighbour when the prediction misses by more than half a step. The
+search starts from the top because at fast the lowest weights cannot reach
+4.5 uA. The code closest to the target keeps the figures of its run. The
 rows stated before any trim (linearity, conversion gain, input range) are
 measured at 0000.
+
+A tester sees only the bitstream, so the datasheet's trim procedure counts
+ones over 384 clocks a level, which keeps the full scale within half a trim
+step. `make trim-count` runs that search on the whole circuit at tt, slow and
+fast and reads the same records both ways. It picked 1000, 1110 and 0000 by
+either reading (trim-count note in `doc/`, runs made before the KLU solver).
 
 ## Results
 
@@ -164,19 +173,25 @@ root-sum-square.
 | root-sum-square | `inband_na` | 0.087 nA |
 
 The SNDR and agreement rows come from the `model` bench. At each corner it
-runs the block benches on the extracted core (`ota_loop` for the leak,
-`dac_settle` at the trimmed code for the step and its settling error, and a
-slow ramp of the comparator for its offset), searches the trim code as the
-`trim` bench does, and gives these parameters to the real-number model
-(`model/cahlux.sv`) in Icarus. The SNDR is the lowest over five full scales
-across the trim window and three tone phases, 2^17 decisions each. The
-agreement compares the model with the whole circuit on transistors at the five
-DC levels of `modulator_dc` at the trimmed code.
+runs block benches on the extracted core: `ota_loop` for the leak and vth, a
+slow ramp of the comparator for its offset, and `dac_settle`, which reads the
+packet and the pedestal as output steps a cycle and the integrating
+capacitance from a known 1 uA into the summing node. The full scale is the
+packet step times Cint times 5 MHz. The model runs the trim search on these
+predicted full scales, one `dac_settle` a code, and the real-number model
+(`model/cahlux.sv`) runs in Icarus with the parameters of the code it finds.
+The SNDR is the lowest over five full scales across the trim window and three
+tone phases, 2^17 decisions each. The whole circuit then runs the five DC
+levels at that code, 30 counted cycles a level, only to compare: nothing of
+the model comes from it. The bench prints its predicted full scale and
+pedestal beside the ones fitted to the transistor levels.
 
 Four planted faults are run by `signoff run`: the bias block with its cascode
 ports swapped (caught by `ota_dc_gain`), the bias block's copy of the master
-drawn 0.5 um wide (the packet no longer settles, and `model_agreement` reads
-1.55% FS at tt), the decimator's registers one bit short (caught by
+drawn 0.5 um wide (about 70% of the packet is left unsettled, and
+`dac_settling` reads 95.9 ns at tt; the same run gives the model its
+parameters, so the fault moves the model too), the decimator's registers one
+bit short (caught by
 `decimator_bench`), and the core's output via left out (caught by LVS in
 `signoff/integrator.toml`).
 
@@ -219,7 +234,9 @@ scale, range and linearity. The run is kept in `build/convert`.
 `tables/` that the devices were sized from. `make sweep` runs the model over
 full scales of 4.8 to 7.0 uA at the typical parameters and redraws
 `doc/sndr_full_scale.png`, `make flow` takes the decimator through the flow
-into `build/flow`, and `make datasheet` redraws the transfer and spectrum
+into `build/flow`, `make offsets` runs 30 mismatch samples of the comparator's
+trip point, `make trim-count` runs the trim search from bit counts, and
+`make datasheet` redraws the transfer and spectrum
 plots from the last `signoff run signoff/cahlux.toml`. CI runs `.ci/run`, which runs the
 tests, builds the layout, then `signoff run signoff/integrator.toml` (DRC, LVS
 and the core's own row) and `signoff run signoff/cahlux.toml`, and prints the
@@ -229,33 +246,57 @@ pending list and its own wall time.
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a block: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
-| `benches/` | ngspice testbenches, one a row group, and the whole-circuit sources in `whole_circuit.inc` |
-| `cahlux/` | measurement code that the benches call after each run, the trim search, the model bench, the spectrum and SNDR code and the model's sweep of full scale |
+| `cells/` | one subcircuit a block, devices only: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
+| `benches/` | ngspice testbenches, one a row group, the whole-circuit sources in `whole_circuit.inc` and the route estimates between the blocks in `routes.inc` |
+| `cahlux/` | measurement code that the benches call after each run, the DC transfer bench, the trim search and its bit-count reading, the model bench, the offset bench's reading, the spectrum and SNDR code and the model's sweep of full scale |
 | `model/` | real-number SystemVerilog model of the modulator and its tone testbench |
 | `rtl/` | the sinc-squared decimator |
 | `flow/` | the decimator's stock ORFS configuration, constraints and flow script |
 | `layout/` | gdstk scripts of the drawn core: `devices` (MOS, taps, vias), `ota`, `capacitors`, `switches` and the top `integrator` |
 | `signoff/` | the sign-off configurations of the whole circuit and the drawn core, the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI: crossings, the comparator's offset spread and the trim from bit counts |
 | `tables/` | generated sizing tables |
-| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the bitstream cases they read in `tests/cases/` (written by `make_cases.py`, listed with their expected figures in `cases.toml`), figures typed in from a reference paper in `tests/fixtures/`, and planted faults in `tests/faults/` |
 | `tools/` | generators of the sizing tables and of the plots in `doc/` |
-| `doc/` | datasheet, design review, design notes, crossing runs and the plots |
+| `doc/` | datasheet, design review, design notes, the notes of the crossing, offset and trim-count runs, and the plots |
 
 ## Benches and run time
 
-The whole-circuit benches (`modulator_dc`, `pd_bias`, `power_up`) run about
-650 cycles each. The first typical run of `modulator_dc` took 3 min 27 s on one
-thread, about 0.32 s a cycle on the schematic. With the extracted core it took
-5 min 50 s against 4 min 1 s for the schematic in a run made under a similar
-load on the machine, so the core costs about 1.45 times the schematic's time a
-cycle, inside the factor of two that the plan allows. signoff runs benches and
-corners side by side, and the `trim` and `model` benches run their
-whole-circuit searches and levels side by side on one thread each. A `model`
-run takes about 3 minutes a corner, and the decimator's flow about 80 s. On
-8 cores `.ci/run` in a clean clone took 1284 s of wall time
-and ended SIGNOFF PASS for both configurations, with the same figures as the
-table above and the datasheet.
+CI's cost is counted in whole-circuit cycles, because machines of this kind
+run the same work up to 3.5 times apart. The table gives the cycles that each
+whole-circuit bench simulates, at each corner and in all. `trim` runs 100
+cycles a code (two levels of 10 settling and 40 counted cycles) at two or
+three codes, and the `model` bench 200 cycles for its five levels beside its
+block runs. `modulator_dc` runs its first three levels and its last two in two
+runs side by side, so that its longest run at slow stays well inside half its
+30-minute time-out on a slower machine. `power_up` ends 25 cycles after the
+loop has regulated for 100 decisions with two packets (475 cycles at slow and
+325 at tt and fast in the last run), and runs all 650 cycles when it has not.
+`sum_offset` runs the blocks of `dac_settle` for 8 cycles, at a tighter
+tolerance.
+
+| bench | cycles a run | runs | cycles in all |
+|---|---|---|---|
+| `modulator_dc` | 366 and 244, side by side | 3 corners | 1830 |
+| `pd_bias` | 100 | 3 corners and 5 samples at tt | 800 |
+| `power_up` | 650 at most | 3 corners | 1950 at most |
+| `trim` | 200 to 300 | 3 corners | 600 to 900 |
+| `model` | 200 | 3 corners | 600 |
+| whole circuit | | | 5780 to 6080 at most |
+| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 |
+
+The first release ran about 15,000 whole-circuit cycles: the trim search
+inside the `model` bench, its five levels as separate runs, the bias fault
+rerunning the whole `model` bench at three corners, a 760-cycle `trim` bench
+and longer records (260 cycles in `pd_bias`, 650 in `modulator_dc`). The levers and their figures before and
+after are in the CI-time note of the design notes. Every command bench runs
+one ngspice at a time, except `modulator_dc` with two, so at most three
+more run at once than signoff's one a core.
+
+COSTLINE
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
+The comparator's offset spread (`make offsets`, about 26 CPU-minutes) and the
+trim from bit counts (`make trim-count`, 30 to 40 minutes of one thread a
+corner) run outside CI too, with their notes in `doc/`.
