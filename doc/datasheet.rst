@@ -147,14 +147,15 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
-fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from the run of
-``signoff run signoff/cahlux.toml`` made for this release, from the bench
-named in each row. The source
+fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
+``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
+commit 9631f1f, from the bench named in each row. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
-schematic alone. The trimmed figures are at the code that the bench finds
-itself, 1000 at tt, 1110 at slow and 0000 at fast.
+schematic alone. The trimmed figures are at the code that the ``trim`` bench
+finds, 1000 at tt, 1110 at slow and 0000 at fast. The model's figures are at
+the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +171,7 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
    * - Packet-rate full scale
      - code 0000
      - 6.09
-     - 6.92
+     - 6.91
      - 5.32
      - uA
      - modulator_dc
@@ -185,9 +186,9 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
      - extracted core
    * - DC linearity, five levels
      - code 0000, at most 1%
-     - 0.001
-     - 0.022
-     - 0.020
+     - 0.006
+     - 0.015
+     - 0.024
      - % of 5 uA
      - modulator_dc
      - extracted core
@@ -202,7 +203,7 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
    * - Trimmed full scale
      - 5.22 to 5.38 uA
      - 5.26
-     - 5.24
+     - 5.25
      - 5.32
      - uA
      - trim
@@ -217,25 +218,57 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
      - extracted core
    * - SNDR, -3 dBFS tone at 991.8 Hz
      - OSR 128, lowest over the trim window, at least 58 dB
-     - 61.0
-     - 60.7
-     - 60.5
+     - 60.1
+     - 60.6
+     - 60.9
      - dB
      - model
      - model
+   * - Model's trim code
+     - from its predicted full scales
+     - 1001
+     - 1111
+     - 0000
+     -
+     - model
+     - model, dac_settle
+   * - Model's predicted full scale
+     - at its code
+     - 5.351
+     - 5.371
+     - 5.310
+     - uA
+     - model
+     - dac_settle, extracted core
+   * - Transistors' full scale at that code
+     - fitted to five levels
+     - 5.365
+     - 5.368
+     - 5.320
+     - uA
+     - model
+     - extracted core
    * - Model against transistors
-     - five DC levels, trimmed code, at most 0.5%
-     - 0.008
-     - 0.014
-     - 0.007
+     - five DC levels, the model's code, at most 0.5%
+     - 0.22
+     - 0.08
+     - 0.17
      - % of 5 uA
      - model
      - model and extracted core
+   * - Ones-density with the light off, 30 samples
+     - mean less three sigma, at least 0.25%
+     - 0.55
+     -
+     -
+     - %
+     - sum_offset
+     - extracted core
    * - Ones-density with the light off
      - at least 0.25%
      - 1.02
      - 0.91
-     - 0.99
+     - 0.97
      - %
      - pd_bias
      - extracted core
@@ -257,7 +290,7 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
      - extracted core
    * - Start-up after the supply ramp
      - at most 100 us
-     - 31.0
+     - 31.2
      - 53.2
      - 30.4
      - us
@@ -289,16 +322,16 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
      - extracted core
    * - Packet settling to 0.1%
      - at most 80 ns
-     - 36.0
+     - 35.9
      - 37.2
-     - 34.9
+     - 34.8
      - ns
      - dac_settle
      - extracted core
    * - Comparator, 1 mV resolved
      - at most 10 ns
      - 0.79
-     - 2.48
+     - 2.47
      - 0.50
      - ns
      - comparator
@@ -314,6 +347,19 @@ itself, 1000 at tt, 1110 at slow and 0000 at fast.
 
 The noise figure is an estimate from ``.noise`` in the integrating phase plus
 the sampled kT/C of Cdac, because ngspice has no periodic noise analysis.
+
+The dark ones-density over 30 fixed-seed mismatch samples at tt comes from the
+``sum_offset`` bench, which reads the dark charge a cycle and one packet step
+with the decision held low. The summing-node offset (the OTA's input offset
+and the plate-B switches' injection mismatch) adds 6.3 nA a millivolt, with a
+sigma of 1.4 mV across the samples. The comparator's trip point over 30
+mismatch samples of its slow ramp at tt has a mean of -3.6 mV and a sigma of
+10.7 mV (``make offsets``, run outside CI, with the comparator as a schematic).
+A trip offset moves only the level about which the integrator output
+regulates, not the ones-density. At -30 mV, the lowest sample, the output at
+the decisions reaches about 0.42 V, 30 mV under the lowest level at which
+``ota_loop`` measures the gain. The offset-runs note in ``doc/`` gives every
+sample.
 
 Ones-density
 ------------
@@ -382,8 +428,9 @@ Spectrum
 
 .. image:: spectrum.png
 
-The plot is the model at tt at the trimmed full scale and the first tone phase
-(61.8 dB). The row takes the lowest point of the window, 61.0 dB at 5.31 uA.
+The plot is the model at tt at its code (1001), its predicted full scale of
+5.351 uA and the first tone phase (61.1 dB). The row takes the lowest point of
+the window, 60.1 dB at 5.403 uA.
 
 The real-number model (``model/cahlux.sv``) runs in Icarus with the block
 parameters of its corner: the leak from the OTA gain in the loop, the

@@ -150,10 +150,13 @@ Real-number model
   and the pedestal as output steps a cycle at the decision instants, and the
   integrating capacitance from a known 1 uA into the summing node (4.05 pF at
   tt, the wiring between the plates included). The model takes these at each
-  code and finds its own code. In the first full run at the new settings
-  (sparse solver) the agreement read 0.20% FS at tt, 0.08% at slow and 0.14%
-  at fast, with predicted full scales 0.25% under, 0.07% over and 0.18% under
-  the whole circuit's fitted ones.
+  code and finds its own code. In the clean-clone CI run of commit 9631f1f
+  the agreement read 0.22% FS at tt, 0.08% at slow and 0.17% at fast, with
+  predicted full scales 0.27% under, 0.05% over and 0.19% under the whole
+  circuit's fitted ones. At tt and slow the model's code (1001, 1111) is one
+  step above the ``trim`` bench's (1000, 1110), because the two codes nearest
+  the target lie within 0.005 uA of equal distance from it and the predicted
+  full scale sits 0.27% low.
 - **Settling measure voided by an unsettled packet.** Under the bias fault the
   ``dac_settle`` measure of the settling time found no crossing, because the
   output never entered the 0.1% band. The run gave no value, and signoff does

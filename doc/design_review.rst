@@ -250,10 +250,12 @@ four-channel front end, which is not built yet, and are listed for it.
        4567 s and about 540 CPU-minutes, three whole-circuit benches at
        signoff's 30-minute time-out, up to 18 ngspice at once.
      - serious
-     - About half the whole-circuit cycles: no trim search in the model
-       bench, the model-moving fault on ``dac_settle``, every command bench
+     - About a third of the whole-circuit cycles: no trim search in the
+       model bench, the model-moving fault on ``dac_settle``, command benches
        one ngspice at a time, shorter settling and counts where the residual
-       charge allows, and the KLU solver in the whole-circuit decks.
+       charge allows, ``power_up`` ending once the loop regulates, and the KLU
+       solver where it moves no figure. ``modulator_dc`` runs its levels in
+       two runs side by side, so no bench nears half its time-out.
      - cycle table and CI time in the read-me; CI-time note in the design notes
    * - At twice the schematic's cost a cycle, the first release's rows alone
        take about 29.5 minutes, and the drawn leaves and the four-channel rows

@@ -103,60 +103,66 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/cahlux.toml` at the
-three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator
-core is simulated as extracted from its drawn layout (capacitance only), and
-the other blocks as schematics with estimated wire loads. The route from the
-summing node to the photodiode pad (0.1 pF) and from the integrator output to
-the comparator (0.05 pF) stay as estimates in the top cell. The worst corner
-is given, with the typical value beside it.
+Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
+ran it in a clean clone of commit 9631f1f with an empty HOME, at the three
+corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
+R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
+simulated as extracted from its drawn layout (capacitance only), and the other
+blocks as schematics. The estimated loads of the routes between the blocks
+(the pad route on the summing node, the output to the comparator, the phase
+lines, the plate-A controls and the comparator outputs) are placed by the
+benches from `benches/routes.inc`. The worst corner is given, with the
+typical value beside it.
 
 | row | limit | worst | at | typical |
 |---|---|---|---|---|
 | OTA DC gain over the used output range | at least 60 dB | 66.9 dB | fast | 71.1 dB |
 | phase margin, integrating phase | at least 60 deg | 72.7 deg | fast | 74.3 deg |
 | phase margin, sampling phase | at least 45 deg | 51.0 deg | slow | 55.5 deg |
-| packet settling to 0.1% | at most 80 ns | 37.2 ns | slow | 36.0 ns |
-| comparator, 1 mV resolved (schematic) | at most 10 ns | 2.48 ns | slow | 0.79 ns |
-| DC linearity, five levels, code 0000 | at most 1% FS | 0.022% FS | slow | 0.001% FS |
+| packet settling to 0.1% | at most 80 ns | 37.2 ns | slow | 35.9 ns |
+| comparator, 1 mV resolved (schematic) | at most 10 ns | 2.47 ns | slow | 0.79 ns |
+| DC linearity, five levels, code 0000 | at most 1% FS | 0.024% FS | fast | 0.006% FS |
 | full scale at typical, code 0000 | 5.82 to 6.18 uA | | | 6.09 uA |
 | input range, code 0000 | at least 5.1 uA | 5.27 uA | fast | 6.03 uA |
-| trimmed full scale (project row) | 5.22 to 5.38 uA | 5.24 uA | slow | 5.26 uA |
+| trimmed full scale, lowest (project row) | 5.22 to 5.38 uA | 5.25 uA | slow | 5.26 uA |
+| trimmed full scale, highest (project row) | 5.22 to 5.38 uA | 5.32 uA | fast | 5.26 uA |
 | trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.20 uA |
 | photodiode node, five mismatch samples | at most 20 mV | 7.15 mV | tt sample 2 | |
 | photodiode node, every corner (project row) | at most 20 mV | 7.98 mV | fast | 7.15 mV |
-| ones-density in the dark, five samples (project row) | at least 0.25% | 1.03% | tt sample 3 | |
+| ones-density in the dark, five samples (project row) | at least 0.25% | 1.02% | tt sample 3 | |
 | ones-density in the dark, every corner (project row) | at least 0.25% | 0.91% | slow | 1.02% |
+| ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.55% | tt | 0.99% mean, 0.15% sigma |
 | analog supply current | at most 1.0 mA | | | 0.225 mA |
-| start-up after the supply ramp | at most 100 us | 53.2 us | slow | 31.0 us |
+| start-up after the supply ramp | at most 100 us | 53.2 us | slow | 31.2 us |
 | non-overlap gaps (project rows) | 2 to 6 ns | 2.30 to 4.57 ns | fast, slow | 2.96 to 3.01 ns |
 | early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
-| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.35 ns | slow | 0.30 ns |
+| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.36 ns | slow | 0.30 ns |
 | lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
 | input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
-| settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 36.0 ns |
-| SNDR, -3 dBFS tone, lowest over the trim window (model) | at least 58 dB | 60.5 dB | fast | 61.0 dB |
-| model against transistors, five DC levels | at most 0.5% FS | 0.014% FS | slow | 0.008% FS |
+| settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 35.9 ns |
+| SNDR, -3 dBFS tone, lowest over the trim window (model) | at least 58 dB | 60.1 dB | tt | 60.1 dB |
+| model against transistors, five DC levels | at most 0.5% FS | 0.22% FS | tt | 0.22% FS |
 | decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
 | decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
 | decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
 | decimator route violations | 0 | 0 | | |
 
 The table follows the electrical characteristics of the datasheet, which gives
-every corner. The trimmed codes were 1000 at tt, 1110 at slow and 0000 at fast,
-and the model bench found the same codes in its own search. The decimator rows
-come from its Icarus testbench and from the routed block timed at the slow and
-fast corners. signoff's
-own table labels these rows "met on the schematic", because the blocks other
-than the core stay schematic. The integrator in every run is the extracted
-netlist, which each run folder's `cells.spice` opens with "integrator,
-extracted by Magic". The
-drawn core passes Magic DRC, the kit's KLayout deck and netgen LVS in
-`signoff run signoff/integrator.toml`, whose own row holds the OTA gain of the
-extracted core with the bias block and comparator as load (66.9 dB at fast).
-The comparator, latch, clock generator and DAC driver are not drawn, so their
-rows come from their schematics.
+every corner. The `trim` bench found 1000 at tt, 1110 at slow and 0000 at fast.
+The `model` bench, searching on the full scales that it predicts from
+`dac_settle`, found 1001, 1111 and 0000. Its predicted full scales at those
+codes were 5.351, 5.371 and 5.310 uA, against 5.365, 5.368 and 5.320 uA fitted
+to the transistors' five levels, and its predicted pedestals 60.6, 63.1 and
+51.8 nA against 62.4, 63.5 and 52.9 nA. The decimator rows come from its
+Icarus testbench and from the routed block timed at the slow and fast
+corners. signoff's own table labels these rows "met on the schematic",
+because the blocks other than the core stay schematic. The integrator in
+every run is the extracted netlist, which each run folder's `cells.spice`
+opens with "integrator, extracted by Magic". The drawn core passes Magic DRC,
+the kit's KLayout deck and netgen LVS in `signoff run signoff/integrator.toml`,
+whose own row holds the OTA gain of the extracted core with the bias block and
+comparator as load (66.9 dB at fast). The comparator, latch, clock generator
+and DAC driver are not drawn, so their rows come from their schematics.
 
 The input noise is an estimate, because ngspice has no periodic noise analysis.
 With the integrator held in phase 2, `.noise` gives the OTA noise in the band
@@ -279,10 +285,10 @@ tolerance.
 |---|---|---|---|
 | `modulator_dc` | 366 and 244, side by side | 3 corners | 1830 |
 | `pd_bias` | 100 | 3 corners and 5 samples at tt | 800 |
-| `power_up` | 650 at most | 3 corners | 1950 at most |
-| `trim` | 200 to 300 | 3 corners | 600 to 900 |
+| `power_up` | 325 to 650 | 3 corners | 1125 in the run below, 1950 at most |
+| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most |
 | `model` | 200 | 3 corners | 600 |
-| whole circuit | | | 5780 to 6080 at most |
+| whole circuit | | | 4955 in the run below, 6080 at most |
 | `sum_offset` (blocks) | 8 | 30 samples at tt | 240 |
 
 The first release ran about 15,000 whole-circuit cycles: the trim search
@@ -293,7 +299,19 @@ after are in the CI-time note of the design notes. Every command bench runs
 one ngspice at a time, except `modulator_dc` with two, so at most three
 more run at once than signoff's one a core.
 
-COSTLINE
+`.ci/run` in a clean clone of commit 9631f1f with an empty HOME, on the
+8-core machine where this release was made, took 585 s of wall time and
+3845 s (64 CPU-minutes) of CPU, and ended SIGNOFF PASS for both
+configurations. The longest bench was `power_up` at slow, 319 s beside the
+others. Under that load a whole-circuit cycle cost about 0.7 s
+(`modulator_dc` at slow ran 366 cycles in 250 s). Run alone, the 610-cycle
+`modulator_dc` of the previous form took 398 s at slow and `power_up` at tt
+ran at about 0.58 s a cycle. The slower machine of this kind ran `power_up` at
+tt alone at 1.3 s a cycle, about 2.3 times slower, which puts this CI at
+about 150 CPU-minutes and 23 minutes there, and its longest bench at about
+12 minutes under load, against a budget of 240 CPU-minutes, 30 minutes and
+half of each bench's time-out. These are estimates from the cycle counts, not
+runs on that machine.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
