@@ -154,9 +154,10 @@ Real-number model
   the agreement read 0.22% FS at tt, 0.08% at slow and 0.17% at fast, with
   predicted full scales 0.27% under, 0.05% over and 0.19% under the whole
   circuit's fitted ones. At tt and slow the model's code (1001, 1111) is one
-  step above the ``trim`` bench's (1000, 1110), because the two codes nearest
-  the target lie within 0.005 uA of equal distance from it and the predicted
-  full scale sits 0.27% low.
+  step above the ``trim`` bench's (1000, 1110). The target lies near the
+  midpoint of those two codes, and the predicted full scales of the lower
+  code sit 0.2 to 0.5% under the whole circuit's (5.2205 against 5.2454 uA
+  at 1110 at slow), enough to tip the pick.
 - **Settling measure voided by an unsettled packet.** Under the bias fault the
   ``dac_settle`` measure of the settling time found no crossing, because the
   output never entered the 0.1% band. The run gave no value, and signoff does
