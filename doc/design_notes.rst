@@ -183,8 +183,9 @@ CI time
   with these levers, each checked in a full run:
 
   - Pools. The ``model`` and ``trim`` benches ran six-wide pools at each
-    corner beside signoff's own runs. Every command bench now runs one ngspice
-    at a time, so signoff's limit of one run a core holds for the whole run.
+    corner beside signoff's own runs. The ``model`` and ``trim`` benches now
+    run one ngspice at a time and ``modulator_dc`` two, so at most three more
+    run at once than signoff's one a core.
   - No whole-circuit trim search in the model. Before, the model bench ran the
     trim search and five single-level runs, about 1150 whole-circuit cycles a
     corner. It now runs ``dac_settle`` at two or three codes and the five
