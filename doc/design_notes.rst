@@ -225,6 +225,11 @@ CI time
     longest run is 366 cycles.
   - Solver. See the next note.
 
+  With all of them the clean-clone CI run of commit 9631f1f ran 4955
+  whole-circuit cycles in 585 s of wall time and 64 CPU-minutes on this
+  machine, and its longest bench, ``power_up`` at slow, took 319 s beside the
+  others.
+
 - **Tolerances that moved the transfer.** We tried looser settings on 50
   cycles of ``modulator_dc`` at tt, first at 0.5 uA and then at 4.5 uA, and
   read the ones-density by residual charge. A 20 ns step limit took 12% of the
