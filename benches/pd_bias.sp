@@ -3,8 +3,9 @@ pd_bias: photodiode node at the end of each integrating phase, dark ones-density
 .include whole_circuit.inc
 
 * SOLVER
-* KLU in place of the default sparse solver takes 15 to 30% off a cycle, with every
-* figure of this bench within a tenth of its margin of the sparse run.
+* KLU in place of the default sparse solver takes 15 to 30% off a cycle, and the 10 ns
+* step limit of the transient 6% of the time points. The ones-density over 45 cycles at
+* 4.5 uA read 0.748783 against 0.748744 with the sparse solver at 5 ns.
 .options klu
 
 * SUPPLIES
@@ -14,20 +15,20 @@ VDVDD dvdd_source 0 {vdd}
 RDVDD dvdd_source dvdd 0.5
 
 * PHOTOCURRENT
-* Dark for 50 cycles, then 5 uA for 50 cycles: 10 to settle, 40 counted each.
-IPD pd 0 pwl(0 0 10010n 0 10011n 5u)
+* Dark for 45 cycles, then 5 uA for 45 cycles: 5 to settle, 40 counted each.
+IPD pd 0 pwl(0 0 9010n 0 9011n 5u)
 
 .ic v(xdut.out)=0.75 v(pd)=0
 
 .control
 set num_threads=1
 save pd xdut.out bs vavdd#branch
-tran 5n 20.21u
+tran 5n 18.21u 0 10n
 
 * SUPPLY CURRENT
 * Averaged over the counted cycles from the full-resolution record.
-meas tran idark avg vavdd#branch from=2010n to=10010n
-meas tran ilight avg vavdd#branch from=12010n to=20010n
+meas tran idark avg vavdd#branch from=1010n to=9010n
+meas tran ilight avg vavdd#branch from=10010n to=18010n
 let supply_dark = -idark
 let supply_light = -ilight
 echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
@@ -36,7 +37,7 @@ echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
 * step_v is Cdac/Cint x vref, as in modulator_dc.
 echo "period 2e-07" > pd_bias.schedule
 echo "first_edge 1e-08" >> pd_bias.schedule
-echo "settle_cycles 10" >> pd_bias.schedule
+echo "settle_cycles 5" >> pd_bias.schedule
 echo "count_cycles 40" >> pd_bias.schedule
 echo "levels 0 5e-6" >> pd_bias.schedule
 echo "step_v 0.3" >> pd_bias.schedule

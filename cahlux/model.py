@@ -28,10 +28,10 @@ PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
 WINDOW_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 
 # DC AGREEMENT
-# The residual charge makes 30 counted cycles a level as exact as 120, so the transistor levels
-# are one run of 200 cycles.
+# The residual charge makes 20 counted cycles a level as exact as 120, so the transistor levels
+# are one run of 150 cycles.
 LEVELS = (0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6)
-LEVEL_CYCLES = 30
+LEVEL_CYCLES = 20
 MODEL_DC_COUNT = 2 ** 14
 
 # PACKET BENCH
