@@ -3,9 +3,8 @@ pd_bias: photodiode node at the end of each integrating phase, dark ones-density
 .include whole_circuit.inc
 
 * SOLVER
-* KLU in place of the default sparse solver takes 15 to 30% off a cycle, and the 10 ns
-* step limit of the transient 6% of the time points. The ones-density over 45 cycles at
-* 4.5 uA read 0.748783 against 0.748744 with the sparse solver at 5 ns.
+* KLU in place of the default sparse solver takes 15 to 30% off a cycle, with every
+* figure of this bench within a tenth of its margin of the sparse run.
 .options klu
 
 * SUPPLIES
@@ -23,7 +22,7 @@ IPD pd 0 pwl(0 0 9010n 0 9011n 5u)
 .control
 set num_threads=1
 save pd xdut.out bs vavdd#branch
-tran 5n 18.21u 0 10n
+tran 5n 18.21u
 
 * SUPPLY CURRENT
 * Averaged over the counted cycles from the full-resolution record.

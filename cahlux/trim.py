@@ -70,7 +70,7 @@ def deck(code, count, levels, name, settle=SETTLE_CYCLES):
 .include {os.environ['SIGNOFF_NETLIST']}
 {top_cell()}
 .include {ROOT / 'benches' / 'whole_circuit.inc'}
-* KLU and a 10 ns step limit, as in pd_bias
+* KLU, as in pd_bias
 .options klu
 
 VAVDD avdd_source 0 {{vdd}}
@@ -85,7 +85,7 @@ set num_threads=1
 alterparam code={code}
 reset
 save xdut.out bs trim3 trim2 trim1 trim0
-tran 5n {stop:.6g} 0 10n
+tran 5n {stop:.6g}
 linearize xdut.out bs trim3 trim2 trim1 trim0
 let out = v(xdut.out)
 let bs = v(bs)

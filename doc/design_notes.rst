@@ -189,7 +189,7 @@ CI time
   - No whole-circuit trim search in the model. Before, the model bench ran the
     trim search and five single-level runs, about 1150 whole-circuit cycles a
     corner. It now runs ``dac_settle`` at two or three codes and the five
-    levels in one run of 200 cycles (30 counted a level).
+    levels in one run of 150 cycles (20 counted a level).
   - The bias fault on ``dac_settle``. Before, it reran the whole model bench
     at three corners (about 3450 cycles). Now it reruns ``dac_settle``, and
     the three faults together took 106 s.
@@ -204,7 +204,7 @@ CI time
     linearity 0.024% FS at fast (0.022% at slow before) and the input range
     5.265 uA at fast (5.27 uA). ``pd_bias`` then went to 40 counted cycles
     (100 cycles in all), which read 7.147 mV and 1.020% at tt against 7.145 mV
-    and 1.019% at 60.
+    and 1.019% at 60, and then to 5 settling cycles (90 cycles).
   - Comparator bench. A 0.1 ns step limit in place of 20 ps gave 0.794 ns at
     tt and 2.472 ns at slow against 0.785 and 2.481 ns, at a fifth of the
     cost.
@@ -236,9 +236,11 @@ CI time
   time points off but moved the density at 4.5 uA from 0.748744 to 0.752246
   (+0.47%, more than the 0.15% margin of ``conversion_gain_tt``). reltol
   2e-3, trtol 10 and chgtol 1e-13 each moved the density at 0.5 uA by 3 to
-  50%. A 10 ns limit moved it by 0.005% for 6% fewer points, too little to
-  take. The KLU solver read 0.748746 and took 15 to 30% off the time, and
-  the 5 ns limit stays.
+  50%. A 10 ns limit moved it by 0.005% for 6% fewer points, and the KLU
+  solver read 0.748746 and took 15 to 30% off the time. In the full CI run
+  the 10 ns limit (with KLU) moved the linearity at fast from 0.024 to
+  0.188% FS, more than a tenth of its margin, so the 5 ns limit stays. KLU
+  went in where the full runs at both solvers held every figure (below).
 - **KLU moved the start-up and the model.** We ran the whole configuration
   with the sparse solver and again with KLU in the whole-circuit decks,
   ``dac_settle`` and ``sum_offset``. The ``modulator_dc``, ``pd_bias``,
