@@ -149,7 +149,7 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
 fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
 ``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
-commit 9631f1f, from the bench named in each row. The source
+commit 0fc9941, from the bench named in each row. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
@@ -243,16 +243,16 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
    * - Transistors' full scale at that code
      - fitted to five levels
      - 5.365
-     - 5.368
-     - 5.320
+     - 5.370
+     - 5.316
      - uA
      - model
      - extracted core
    * - Model against transistors
      - five DC levels, the model's code, at most 0.5%
      - 0.22
-     - 0.08
-     - 0.17
+     - 0.04
+     - 0.12
      - % of 5 uA
      - model
      - model and extracted core
@@ -268,15 +268,15 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - at least 0.25%
      - 1.02
      - 0.91
-     - 0.97
+     - 0.98
      - %
      - pd_bias
      - extracted core
    * - Photodiode node from its bias
      - 0 and 5 uA, at most 20 mV
-     - 7.15
-     - 6.04
-     - 7.98
+     - 7.14
+     - 6.02
+     - 7.97
      - mV
      - pd_bias
      - extracted core

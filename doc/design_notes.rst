@@ -150,9 +150,9 @@ Real-number model
   and the pedestal as output steps a cycle at the decision instants, and the
   integrating capacitance from a known 1 uA into the summing node (4.05 pF at
   tt, the wiring between the plates included). The model takes these at each
-  code and finds its own code. In the clean-clone CI run of commit 9631f1f
-  the agreement read 0.22% FS at tt, 0.08% at slow and 0.17% at fast, with
-  predicted full scales 0.27% under, 0.05% over and 0.19% under the whole
+  code and finds its own code. In the clean-clone CI run of commit 0fc9941
+  the agreement read 0.22% FS at tt, 0.04% at slow and 0.12% at fast, with
+  predicted full scales 0.27% under, 0.01% over and 0.12% under the whole
   circuit's fitted ones. At tt and slow the model's code (1001, 1111) is one
   step above the ``trim`` bench's (1000, 1110). The target lies near the
   midpoint of those two codes, and the predicted full scales of the lower
@@ -225,9 +225,9 @@ CI time
     longest run is 366 cycles.
   - Solver. See the next note.
 
-  With all of them the clean-clone CI run of commit 9631f1f ran 4955
-  whole-circuit cycles in 585 s of wall time and 64 CPU-minutes on this
-  machine, and its longest bench, ``power_up`` at slow, took 319 s beside the
+  With all of them the clean-clone CI run of commit 0fc9941 ran 4725
+  whole-circuit cycles in 567 s of wall time and 62 CPU-minutes on this
+  machine, and its longest bench, ``power_up`` at slow, took 332 s beside the
   others.
 
 - **Tolerances that moved the transfer.** We tried looser settings on 50

@@ -104,7 +104,7 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 ## Results
 
 Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
-ran it in a clean clone of commit 9631f1f with an empty HOME, at the three
+ran it in a clean clone of commit 0fc9941 with an empty HOME, at the three
 corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
 R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
 simulated as extracted from its drawn layout (capacitance only), and the other
@@ -128,8 +128,8 @@ typical value beside it.
 | trimmed full scale, highest (project row) | 5.22 to 5.38 uA | 5.32 uA | fast | 5.26 uA |
 | trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.20 uA |
 | photodiode node, five mismatch samples | at most 20 mV | 7.15 mV | tt sample 2 | |
-| photodiode node, every corner (project row) | at most 20 mV | 7.98 mV | fast | 7.15 mV |
-| ones-density in the dark, five samples (project row) | at least 0.25% | 1.02% | tt sample 3 | |
+| photodiode node, every corner (project row) | at most 20 mV | 7.97 mV | fast | 7.14 mV |
+| ones-density in the dark, five samples (project row) | at least 0.25% | 1.03% | tt sample 3 | |
 | ones-density in the dark, every corner (project row) | at least 0.25% | 0.91% | slow | 1.02% |
 | ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.55% | tt | 0.99% mean, 0.15% sigma |
 | analog supply current | at most 1.0 mA | | | 0.225 mA |
@@ -151,9 +151,9 @@ The table follows the electrical characteristics of the datasheet, which gives
 every corner. The `trim` bench found 1000 at tt, 1110 at slow and 0000 at fast.
 The `model` bench, searching on the full scales that it predicts from
 `dac_settle`, found 1001, 1111 and 0000. Its predicted full scales at those
-codes were 5.351, 5.371 and 5.310 uA, against 5.365, 5.368 and 5.320 uA fitted
+codes were 5.351, 5.371 and 5.310 uA, against 5.365, 5.371 and 5.316 uA fitted
 to the transistors' five levels, and its predicted pedestals 60.6, 63.1 and
-51.8 nA against 62.4, 63.5 and 52.9 nA. The decimator rows come from its
+51.8 nA against 62.3, 64.3 and 51.2 nA. The decimator rows come from its
 Icarus testbench and from the routed block timed at the slow and fast
 corners. signoff's own table labels these rows "met on the schematic",
 because the blocks other than the core stay schematic. The integrator in
@@ -188,7 +188,7 @@ predicted full scales, one `dac_settle` a code, and the real-number model
 (`model/cahlux.sv`) runs in Icarus with the parameters of the code it finds.
 The SNDR is the lowest over five full scales across the trim window and three
 tone phases, 2^17 decisions each. The whole circuit then runs the five DC
-levels at that code, 30 counted cycles a level, only to compare: nothing of
+levels at that code, 20 counted cycles a level, only to compare: nothing of
 the model comes from it. The bench prints its predicted full scale and
 pedestal beside the ones fitted to the transistor levels.
 
@@ -280,7 +280,7 @@ CI's cost is counted in whole-circuit cycles, because machines of this kind
 run the same work up to 3.5 times apart. The table gives the cycles that each
 whole-circuit bench simulates, at each corner and in all. `trim` runs 100
 cycles a code (two levels of 10 settling and 40 counted cycles) at two or
-three codes, and the `model` bench 200 cycles for its five levels beside its
+three codes, and the `model` bench 150 cycles for its five levels beside its
 block runs. `modulator_dc` runs its first three levels and its last two in two
 runs side by side, so that its longest run at slow stays well inside half its
 30-minute time-out on a slower machine. `power_up` ends 25 cycles after the
@@ -292,11 +292,11 @@ tolerance.
 | bench | cycles a run | runs | cycles in all |
 |---|---|---|---|
 | `modulator_dc` | 366 and 244, side by side | 3 corners | 1830 |
-| `pd_bias` | 100 | 3 corners and 5 samples at tt | 800 |
+| `pd_bias` | 90 | 3 corners and 5 samples at tt | 720 |
 | `power_up` | 325 to 650 | 3 corners | 1125 in the run below, 1950 at most |
 | `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most |
-| `model` | 200 | 3 corners | 600 |
-| whole circuit | | | 4955 in the run below, 6080 at most |
+| `model` | 150 | 3 corners | 450 |
+| whole circuit | | | 4725 in the run below, 5850 at most |
 | `sum_offset` (blocks) | 8 | 30 samples at tt | 240 |
 
 The first release ran about 15,000 whole-circuit cycles: the trim search
@@ -307,17 +307,17 @@ after are in the CI-time note of the design notes. Every command bench runs
 one ngspice at a time, except `modulator_dc` with two, so at most three
 more run at once than signoff's one a core.
 
-`.ci/run` in a clean clone of commit 9631f1f with an empty HOME, on the
-8-core machine where this release was made, took 585 s of wall time and
-3845 s (64 CPU-minutes) of CPU, and ended SIGNOFF PASS for both
-configurations. The longest bench was `power_up` at slow, 319 s beside the
+`.ci/run` in a clean clone of commit 0fc9941 with an empty HOME, on the
+8-core machine where this release was made, took 567 s of wall time and
+3771 s (62 CPU-minutes) of CPU, and ended SIGNOFF PASS for both
+configurations. The longest bench was `power_up` at slow, 332 s beside the
 others. Under that load a whole-circuit cycle cost about 0.7 s
-(`modulator_dc` at slow ran 366 cycles in 250 s). Run alone, the 610-cycle
+(`modulator_dc` at slow ran 366 cycles in 253 s). Run alone, the 610-cycle
 `modulator_dc` of the previous form took 398 s at slow and `power_up` at tt
 ran at about 0.58 s a cycle. The slower machine of this kind ran `power_up` at
 tt alone at 1.3 s a cycle, about 2.3 times slower, which puts this CI at
-about 150 CPU-minutes and 23 minutes there, and its longest bench at about
-12 minutes under load, against a budget of 240 CPU-minutes, 30 minutes and
+about 145 CPU-minutes and 22 minutes there, and its longest bench at about
+13 minutes under load, against a budget of 240 CPU-minutes, 30 minutes and
 half of each bench's time-out. These are estimates from the cycle counts, not
 runs on that machine.
 
