@@ -135,7 +135,8 @@ meas tran out2 find v(out) at=405n
 meas tran out6 find v(out) at=1205n
 meas tran out7 find v(out) at=1405n
 meas tran out9 find v(out) at=1805n
-let known = 1u $ known_current
+* the known_current of the photodiode source
+let known = 1u
 let pedestal_step = (out6 - out2) / 4
 let packet_step = pedestal_step - (out2 - out1)
 let light_step = (out9 - out7) / 2
