@@ -161,6 +161,13 @@ def weight_step(results):
     return (high - low) / (high_weight - low_weight)
 
 
+def closest(full_scales):
+    """Code whose full scale is closest to the target."""
+    if not full_scales:
+        raise RecordError("no code to pick from")
+    return min(full_scales, key=lambda code: abs(full_scales[code] - TARGET_UA))
+
+
 def search(measure):
     """The highest weight, the code that the capacitor weights predict from it, and its
     neighbour towards the target when the prediction misses by more than half a step.
@@ -186,8 +193,7 @@ def search(measure):
     if weight_step(results) <= 0:
         raise RecordError("full scale does not rise with the trim weight")
 
-    best = min(results, key=lambda code: abs(results[code]["full_scale_ua"] - TARGET_UA))
-    return best, results
+    return closest({code: result["full_scale_ua"] for code, result in results.items()}), results
 
 
 def main():

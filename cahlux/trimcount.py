@@ -65,13 +65,6 @@ def run_code(folder, code, count=COUNT):
 
 # SEARCH
 
-def pick(full_scales):
-    """Code whose full scale is closest to the target."""
-    if not full_scales:
-        raise RecordError("no code to pick from")
-    return min(full_scales, key=lambda code: abs(full_scales[code] - trim.TARGET_UA))
-
-
 def search(measure):
     """The trim bench's search made by each method on its own figures, every code run once."""
     results = {}
@@ -86,7 +79,7 @@ def search(measure):
     for method in METHODS:
         picks[method], found = trim.search(lambda code: {"full_scale_ua": measured(code)[method]})
         candidates[method] = list(found)
-    picks["reference"] = pick({code: result["reference"] for code, result in results.items()})
+    picks["reference"] = trim.closest({code: result["reference"] for code, result in results.items()})
     return results, candidates, picks
 
 

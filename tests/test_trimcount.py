@@ -93,13 +93,13 @@ def test_fewer_cycles_than_the_bench_fail(tmp_path):
 @pytest.mark.parametrize("below, above, expected", [(0.03, 0.05, 6), (0.05, 0.03, 7)])
 def test_pick_takes_the_closer_code_in_both_orders(below, above, expected):
     full_scales = {trim.code_of(6): trim.TARGET_UA - below, trim.code_of(7): trim.TARGET_UA + above}
-    assert trim.weight(trimcount.pick(full_scales)) == expected
-    assert trim.weight(trimcount.pick(dict(reversed(full_scales.items())))) == expected
+    assert trim.weight(trim.closest(full_scales)) == expected
+    assert trim.weight(trim.closest(dict(reversed(full_scales.items())))) == expected
 
 
 def test_pick_from_nothing_fails():
     with pytest.raises(RecordError):
-        trimcount.pick({})
+        trim.closest({})
 
 
 def weights_curve(code, at_7=trim.TARGET_UA + 0.03):
