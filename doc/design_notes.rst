@@ -230,6 +230,18 @@ CI time
   machine, and its longest bench, ``power_up`` at slow, took 332 s beside the
   others.
 
+- **Early-ended start-up record padded with zeros.** The first ``power_up``
+  with an early end stopped at 65 us at tt, but its post step found fewer than
+  two packets inside the window. ``linearize`` builds its grid to the stop time
+  of ``tran`` (130.21 us), so the record ran on past the last computed point
+  with zeros, and vth read 0 V at the last edge. The deck now copies the
+  linearized vectors up to the last computed point into a plot of its own and
+  writes that. At tt it then read 31.21 us, and at slow 53.21 us with nine
+  packets in the ramp, as the full record did.
+- **CI printed no CPU time.** The first ``.ci/run`` with a CPU line printed
+  0 s, because ``times`` ran in a command substitution, whose subshell has no
+  finished children. It now writes ``times`` to a file from the script's own
+  shell.
 - **Tolerances that moved the transfer.** We tried looser settings on 50
   cycles of ``modulator_dc`` at tt, first at 0.5 uA and then at 4.5 uA, and
   read the ones-density by residual charge. A 20 ns step limit took 12% of the
