@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 
-.PHONY: all test convert tables layout plots
+.PHONY: all test convert tables layout plots power-up-check
 
 all: test
 
@@ -73,12 +73,15 @@ crossings: $(VENV)/stamp $(LAYOUT)
 flow:
 	SIGNOFF_DIR=build/flow sh flow/run.sh
 
-# comparator trip-point spread over 30 mismatch samples at typical, once outside CI
+# comparator trip-point spread over 30 mismatch samples at each corner, once outside CI
 OFFSETS := build/offsets
+OFFSET_CORNERS := tt slow fast
 
 .PHONY: offsets
 offsets: $(VENV)/stamp $(LAYOUT)
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim sweeps/offsets.toml comparator_ramp --corner tt --samples 30 -j 2 --out $(OFFSETS)
+	mkdir -p $(OFFSETS)
+	printf '%s\n' $(OFFSET_CORNERS) | PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 3 -n 1 sh -c \
+	  'signoff sim sweeps/offsets.toml comparator_ramp --corner $$0 --samples 30 -j 2 --out $(OFFSETS)/$$0 > $(OFFSETS)/$$0.log 2>&1; status=$$?; grep -h "comparator_offset_sigma" $(OFFSETS)/$$0.log; exit $$status'
 
 # trim codes from bit counts against the residual charge, on transistors at
 # three corners side by side, once outside CI
@@ -89,3 +92,13 @@ trim-count: $(VENV)/stamp $(LAYOUT)
 	mkdir -p $(TRIM_COUNT)
 	printf '%s\n' tt slow fast | PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 3 -n 1 sh -c \
 	  'signoff sim sweeps/trim_count.toml trim_count --corner $$0 --out $(TRIM_COUNT)/$$0 > $(TRIM_COUNT)/$$0.log 2>&1; status=$$?; echo "== $$0"; cat $(TRIM_COUNT)/$$0/spec/trim_count/$$0/command.log || status=1; exit $$status'
+
+# start-up bound against one record from the ramp to regulation at slow, and the
+# bound under KLU at three corners, once outside CI
+POWER_UP := build/power_up
+
+power-up-check: $(VENV)/stamp $(LAYOUT)
+	mkdir -p $(POWER_UP)
+	printf '%s\n' "power_up_full slow" "power_up_klu tt" "power_up_klu slow" "power_up_klu fast" | \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 4 -L 1 sh -c \
+	  'signoff sim sweeps/power_up.toml $$0 --corner $$1 --out $(POWER_UP)/$$0_$$1 > $(POWER_UP)/$$0_$$1.log 2>&1; status=$$?; echo "== $$0 $$1"; cat $(POWER_UP)/$$0_$$1/spec/$$0/$$1/command.log || status=1; exit $$status'

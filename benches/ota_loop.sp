@@ -92,7 +92,10 @@ foreach phase 1 2
     alter vp1e dc = $vddvalue
     alter vp2e dc = 0
   end
-  foreach offset -0.30 0 0.435
+  * The ends of the loop's range at the decisions, vth - 0.30 V and vth + 0.435 V, each
+  * widened by the comparator trip point's mean less or plus three sigma, the widest of
+  * the three corners over 30 mismatch samples (-36.5 mV at slow, +28.8 mV at slow).
+  foreach offset -0.337 0 0.464
     let level = $vthvalue + $offset
     set levelvalue = "$&level"
     alter vshift dc = $levelvalue
