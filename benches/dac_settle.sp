@@ -65,9 +65,15 @@ XLATCH dvdd 0 outn outp q qb bs srlatch
 * output that a packet can start from.
 .ic v(out)=1.185 v(pd)=0
 
+* RUNS
+* With settling at 0, only the cycle steps run, as a trim search needs.
+.param settling=1
+.csparam settling={settling}
+
 .control
 set num_threads=1
 save out p2e xint.xdac_plate_b xint.xdac_bit_a3 xint.xdac_bit_a2 xint.xdac_bit_a1 xint.xdac_bit_a0
+if settling > 0
 tran 0.1n 260n
 
 * NORMAL PHASE 2
@@ -118,6 +124,7 @@ echo "bit_a3_v = $bit3"
 echo "bit_a2_v = $bit2"
 echo "bit_a1_v = $bit1"
 echo "bit_a0_v = $bit0"
+end
 
 * CYCLE STEPS
 * Normal clock: a packet in cycle 1, four dark cycles with d low, then the known

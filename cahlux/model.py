@@ -5,11 +5,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from cahlux import spectrum, trim
+from cahlux import screen, spectrum, trim
 from cahlux.residual import fit_transfer
 from cahlux.records import RecordError, read_waveforms, sample
 
@@ -24,8 +25,16 @@ FULL_SCALE_INPUT = 5e-6
 DC = FULL_SCALE_INPUT / 2
 AMPLITUDE = DC * 10 ** (-3 / 20)
 FREQUENCY = RATE * spectrum.coherent_bin(1e3, RATE, COUNT) / COUNT
-PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
-WINDOW_POINTS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+
+# TRIM WINDOW
+# The trimmed-full-scale rows allow 5.22 to 5.38 uA, so the SNDR row holds over all of it.
+# A first-order loop's SNDR dips by over a decibel between neighbouring full scales and
+# phases, so the screen takes 65 full scales (2.5 nA apart) and 32 phases, where doubling
+# both moved the lowest by less than 0.3 dB. Icarus then runs the lowest screened points.
+WINDOW_UA = (5.22, 5.38)
+SCREEN_FULL_SCALES = 65
+SCREEN_PHASES = 32
+CONFIRMED = 8
 
 # DC AGREEMENT
 # The residual charge makes 20 counted cycles a level as exact as 120, so the transistor levels
@@ -35,7 +44,8 @@ LEVEL_CYCLES = 20
 MODEL_DC_COUNT = 2 ** 14
 
 # PACKET BENCH
-PACKET_FIGURES = ["step_v", "tail_pct", "packet_step_v", "pedestal_step_v", "cint_pf", "full_scale_ua", "pedestal_ua"]
+PACKET_FIGURES = ["tail_pct", "packet_step_v", "cint_pf", "full_scale_ua", "pedestal_ua"]
+SEARCH_FIGURES = ["full_scale_ua", "packet_step_v"]
 
 # COMPARATOR RAMP
 RAMP_EDGE = 50e-9
@@ -47,12 +57,12 @@ def block_deck(bench, replace=()):
     """A committed bench deck with the sign-off models and netlist included after its title."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:])
-    body = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
-                  body, flags=re.MULTILINE | re.IGNORECASE)
     for old, new in replace:
         if old not in body:
             raise RecordError(f"{bench}: no line '{old}' to replace")
         body = body.replace(old, new)
+    body = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
+                  body, flags=re.MULTILINE | re.IGNORECASE)
     return (f"{lines[0]}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")
 
@@ -78,11 +88,15 @@ def loop_gain(folder):
     return figures(text, ["dc_gain_db", "vth_v"])
 
 
-def packet_run(folder, code):
-    """Packet, pedestal and integrating capacitance of one trim code, from dac_settle."""
-    deck = block_deck("dac_settle", [(".param code=0", f".param code={code}")])
-    text = trim.run_deck(folder, f"dac_settle_{code:02d}", deck)
-    return figures(text, PACKET_FIGURES)
+def packet_run(folder, code, settling=False):
+    """Packet, pedestal and integrating capacitance of one trim code from dac_settle, and with
+    settling the packet's settling tail too."""
+    replace = [(".param code=0", f".param code={code}")]
+    if not settling:
+        replace.append((".param settling=1", ".param settling=0"))
+    name = f"dac_settle_{code:02d}" + ("_settling" if settling else "")
+    text = trim.run_deck(folder, name, block_deck("dac_settle", replace))
+    return figures(text, PACKET_FIGURES if settling else SEARCH_FIGURES)
 
 
 def trip_offset(record):
@@ -146,13 +160,35 @@ def simulate(folder, name, parameters, count, settle):
     return spectrum.read_bitstream(record, count)
 
 
-def tone_sndr(folder, parameters, full_scale, phase):
-    name = f"tone_{full_scale * 1e9:.0f}n_{phase:.3f}"
+def tone_sndr(folder, parameters, full_scale, phase, name=None):
+    name = name or f"tone_{full_scale * 1e9:.0f}n_{phase:.3f}"
     run = dict(parameters, FULL_SCALE=full_scale, DC=DC, AMPLITUDE=AMPLITUDE,
                FREQUENCY=FREQUENCY, PHASE=phase)
     bits = simulate(folder, name, run, COUNT, SETTLE)
     result = spectrum.sndr(bits, spectrum.coherent_bin(FREQUENCY, RATE, COUNT), COUNT // (2 * OSR))
     return {"full_scale_ua": full_scale * 1e6, "phase": phase, "sndr_db": result["sndr_db"]}
+
+
+def window_points(count=SCREEN_FULL_SCALES, phases=SCREEN_PHASES):
+    full_scales = np.linspace(WINDOW_UA[0], WINDOW_UA[1], count) * 1e-6
+    return full_scales, [2 * math.pi * k / phases for k in range(phases)]
+
+
+def confirmed_lowest(folder, parameters, full_scales, phases, confirmed=CONFIRMED):
+    """Lowest SNDR over the window: the screen over every point, then the model in Icarus at the
+    lowest screened points, each of whose bitstreams must equal the screen's."""
+    rows = screen.grid(parameters, full_scales, phases, COUNT, SETTLE, DC, AMPLITUDE, FREQUENCY, COUNT // (2 * OSR))
+    rows.sort(key=lambda row: row["sndr_db"])
+    tones = []
+    for row in rows[:confirmed]:
+        name = f"window_{row['full_scale'] * 1e12:.0f}p_{row['phase']:.4f}"
+        tone = tone_sndr(folder, parameters, row["full_scale"], row["phase"], name)
+        screened = screen.point(parameters, row["full_scale"], row["phase"], COUNT, SETTLE, DC, AMPLITUDE, FREQUENCY)
+        differ = int(np.sum(spectrum.read_bitstream(folder / f"{name}.bits", COUNT) != screened))
+        if differ:
+            raise RecordError(f"{name}: the screen and the model differ in {differ} decisions")
+        tones.append(tone)
+    return rows, tones
 
 
 def model_density(folder, parameters, level):
@@ -181,29 +217,34 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     try:
         # BLOCK RUNS
-        # One ngspice at a time, so that three corners side by side run three.
+        # The search's short packet runs first, then two ngspice at a time: the transistor
+        # levels beside the comparator ramp and the chosen code's settling run.
         loop = loop_gain(folder)
-        offset = comparator_offset(folder)
         code, packets = trim.search(lambda code: packet_run(folder, code))
-        packet = packets[code]
         step_ua = trim.weight_step(packets)
-        parameters = parameters_of(packet, loop, offset, vref)
-        for key, value in parameters.items():
-            print(f"model {key} = {value:.6g}")
-        print(f"integrating capacitance {packet['cint_pf']:.4f} pF, trim step {step_ua:.4f} uA")
+        with ThreadPoolExecutor(1) as pool:
+            levels = pool.submit(transistor_levels, folder, code, packets[code]["packet_step_v"])
+            offset = comparator_offset(folder)
+            packet = packet_run(folder, code, settling=True)
+            parameters = parameters_of(packet, loop, offset, vref)
+            for key, value in parameters.items():
+                print(f"model {key} = {value:.6g}")
+            print(f"integrating capacitance {packet['cint_pf']:.4f} pF, trim step {step_ua:.4f} uA")
 
-        # SNDR ACROSS THE TRIM WINDOW
-        points = [(parameters["FULL_SCALE"] + share * step_ua * 1e-6, phase)
-                  for share in WINDOW_POINTS for phase in PHASES]
-        tones = [tone_sndr(folder, parameters, *point) for point in points]
-        for tone in tones:
-            print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.3f} rad: "
-                  f"SNDR {tone['sndr_db']:.2f} dB")
-        worst = spectrum.lowest(tones)
+            # SNDR ACROSS THE TRIM WINDOW
+            trimmed = tone_sndr(folder, parameters, parameters["FULL_SCALE"], 0.0)
+            print(f"trimmed full scale {trimmed['full_scale_ua']:.4f} uA, phase 0: SNDR {trimmed['sndr_db']:.2f} dB")
+            rows, tones = confirmed_lowest(folder, parameters, *window_points())
+            print(f"screened {len(rows)} points from {WINDOW_UA[0]} to {WINDOW_UA[1]} uA, "
+                  f"median SNDR {np.median([row['sndr_db'] for row in rows]):.2f} dB")
+            for tone in tones:
+                print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.4f} rad: "
+                      f"SNDR {tone['sndr_db']:.2f} dB, same decisions as the screen")
+            worst = spectrum.lowest(tones)
 
-        # DC AGREEMENT
-        # The transistors only compare: nothing of the model comes from these runs.
-        transistors, fit = transistor_levels(folder, code, packet["packet_step_v"])
+            # DC AGREEMENT
+            # The transistors only compare: nothing of the model comes from these runs.
+            transistors, fit = levels.result()
         modelled = [model_density(folder, parameters, level) for level in LEVELS]
         differences = agreement(modelled, transistors, fit["full_scale_ua"] * 1e-6)
     except (RecordError, ValueError, KeyError) as error:
@@ -221,6 +262,7 @@ def main():
     print(f"fitted_pedestal_na = {fit['zero_density'] * fit['full_scale_ua'] * 1e3:.2f}")
     print(f"sndr_db = {worst['sndr_db']:.2f}")
     print(f"sndr_full_scale_ua = {worst['full_scale_ua']:.4f}")
+    print(f"sndr_phase_rad = {worst['phase']:.4f}")
     print(f"agreement_pct = {np.abs(differences).max():.4f}")
     return 0
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,7 @@ TYPICAL = {
     "THRESHOLD": 0.7508,
     "OFFSET": 3.25e-4,
 }
+PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
 FULL_SCALES_UA = np.round(np.arange(4.80, 7.00 + 1e-9, 0.005), 4)
 FLOOR_DB = 60.0
 # The range row (5.1 uA) plus the pedestal, rounded up: a lower full scale loses the range.
@@ -57,7 +59,7 @@ def main():
     parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args()
 
-    points = [(fs * 1e-6, phase) for fs in FULL_SCALES_UA for phase in model.PHASES]
+    points = [(fs * 1e-6, phase) for fs in FULL_SCALES_UA for phase in PHASES]
     with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(args.workers) as pool:
         try:
             rows = list(pool.map(lambda point: model.tone_sndr(Path(scratch), TYPICAL, *point), points))
