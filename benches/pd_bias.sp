@@ -14,20 +14,20 @@ VDVDD dvdd_source 0 {vdd}
 RDVDD dvdd_source dvdd 0.5
 
 * PHOTOCURRENT
-* Dark for 45 cycles, then 5 uA for 45 cycles: 5 to settle, 40 counted each.
-IPD pd 0 pwl(0 0 9010n 0 9011n 5u)
+* Dark for 30 cycles, then 5 uA for 30 cycles: 5 to settle, 25 counted each.
+IPD pd 0 pwl(0 0 6010n 0 6011n 5u)
 
 .ic v(xdut.out)=0.75 v(pd)=0
 
 .control
 set num_threads=1
 save pd xdut.out bs vavdd#branch
-tran 5n 18.21u
+tran 5n 12.21u
 
 * SUPPLY CURRENT
 * Averaged over the counted cycles from the full-resolution record.
-meas tran idark avg vavdd#branch from=1010n to=9010n
-meas tran ilight avg vavdd#branch from=10010n to=18010n
+meas tran idark avg vavdd#branch from=1010n to=6010n
+meas tran ilight avg vavdd#branch from=7010n to=12010n
 let supply_dark = -idark
 let supply_light = -ilight
 echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
@@ -37,7 +37,7 @@ echo "iavdd $&supply_dark $&supply_light" > pd_bias.supply
 echo "period 2e-07" > pd_bias.schedule
 echo "first_edge 1e-08" >> pd_bias.schedule
 echo "settle_cycles 5" >> pd_bias.schedule
-echo "count_cycles 40" >> pd_bias.schedule
+echo "count_cycles 25" >> pd_bias.schedule
 echo "levels 0 5e-6" >> pd_bias.schedule
 echo "step_v 0.3" >> pd_bias.schedule
 echo "sample_lead 5e-9" >> pd_bias.schedule

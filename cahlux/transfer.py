@@ -1,4 +1,4 @@
-"""DC transfer of the whole circuit at code 0000: five levels in two runs side by side, ones-density by residual charge."""
+"""DC transfer of the whole circuit at code 0000: five levels in three runs side by side, ones-density by residual charge."""
 
 import os
 import sys
@@ -15,8 +15,8 @@ SETTLE_CYCLES = 2
 COUNT_CYCLES = 120
 
 # RUNS
-# Three levels and two levels, so that one corner's longest run is 366 cycles in place of 610.
-PARTS = (LEVELS[:3], LEVELS[3:])
+# Two, two and one level side by side, so that one corner's longest run is 244 cycles in place of 610.
+PARTS = (LEVELS[:2], LEVELS[2:4], LEVELS[4:])
 
 
 def measure(folder, run_levels=None):

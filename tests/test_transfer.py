@@ -21,10 +21,10 @@ def fake_runs(full_scale, spoil=None):
     return run_levels, calls
 
 
-def test_two_runs_give_the_five_levels_in_order(tmp_path):
+def test_three_runs_give_the_five_levels_in_order(tmp_path):
     run_levels, calls = fake_runs(6.0e-6)
     levels, fit = transfer.measure(tmp_path, run_levels)
-    assert sorted(call[2] for call in calls) == [(0.5e-6, 1.5e-6, 2.5e-6), (3.5e-6, 4.5e-6)]
+    assert sorted(call[2] for call in calls) == [(0.5e-6, 1.5e-6), (2.5e-6, 3.5e-6), (4.5e-6,)]
     assert all(call[0] == 0 and call[1] == 120 and call[3] == 2 for call in calls)
     assert [level["current"] for level in levels] == list(transfer.LEVELS)
     assert fit["full_scale_ua"] == pytest.approx(6.0, rel=2e-3)
