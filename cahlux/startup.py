@@ -31,14 +31,17 @@ MARGIN = 0.05
 # The ramp run ends 10 us after the ramp. The floor run starts at full supply with the
 # output at ground and the summing node at vref. Each stray packet moves the summing node
 # a sixth of the way to vref and plate B is grounded every phase 1, so no ramp leaves
-# it higher. The proof run starts just under vth and ends after its second packet.
+# it higher. The proof run starts 30 mV under vth, about ten cycles of lift, so that its
+# first packet comes from the lift and not from the latch's state at time zero, and ends
+# after its second packet.
 RAMP_STOP = 20.2e-6
 FULL_STOP = 130.2e-6
 FLOOR_OUT = 0.0
 FLOOR_STOP = 14e-6
-PROOF_BELOW = 0.01
-PROOF_STOP = 25e-6
+PROOF_BELOW = 0.03
+PROOF_STOP = 26.5e-6
 RATE_SPAN = 4e-6
+FIRST_PROOF_CYCLE = 3
 
 # The three runs read the pedestal's lift on their own. Rates further apart than this
 # mean that one run does not show the lift of the others.
@@ -128,6 +131,8 @@ def proof(record):
     if len(packets) < 2:
         raise RecordError("the proof run fired fewer than two packets")
     first, second = packets[:2]
+    if first < FIRST_PROOF_CYCLE:
+        raise RecordError(f"the proof run fired at cycle {first}, before its output could reach vth")
     inside = (out > vth - STEP - MARGIN) & (out < vth + MARGIN)
     if not inside[first : second + 1].all():
         raise RecordError(f"a decision from cycle {first} to {second} lies outside the window")

@@ -27,23 +27,28 @@ def dark_loop(start, cycles):
 # PROOF RUN
 
 def test_proof_reads_both_packets_and_the_lift(tmp_path):
-    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.01, 140))
+    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.03, 140))
     result = startup.proof(record)
-    first = int(np.floor(0.01 / RISE)) + 1
+    first = int(np.floor(0.03 / RISE)) + 1
     assert result["first"] == pytest.approx(FIRST_EDGE + first * PERIOD, abs=1e-12)
     assert result["period"] == pytest.approx(PERIOD * round(STEP / RISE), abs=2 * PERIOD)
     assert result["rate"] == pytest.approx(RATE, rel=1e-3)
-    assert result["start"] == pytest.approx(VTH - 0.01, abs=1e-6)
+    assert result["start"] == pytest.approx(VTH - 0.03, abs=1e-6)
 
 
 def test_proof_with_one_packet_fails(tmp_path):
-    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.01, 60))
+    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.03, 60))
     with pytest.raises(RecordError, match="fewer than two packets"):
         startup.proof(record)
 
 
+def test_proof_that_fires_at_its_start_fails(tmp_path):
+    with pytest.raises(RecordError, match="before its output could reach vth"):
+        startup.proof(write(tmp_path / "proof.dat", *dark_loop(VTH + 0.01, 140)))
+
+
 def test_proof_leaving_the_window_between_packets_fails(tmp_path):
-    time, out, bits = dark_loop(VTH - 0.01, 140)
+    time, out, bits = dark_loop(VTH - 0.03, 140)
     out = np.where((time > 5e-6) & (time < 6e-6), VTH - STEP - 0.1, out)
     with pytest.raises(RecordError, match="outside the window"):
         startup.proof(write(tmp_path / "proof.dat", time, out, bits))
@@ -61,7 +66,7 @@ def test_floor_reads_its_level_and_lift(tmp_path):
 
 def test_packet_in_the_floor_run_fails(tmp_path):
     with pytest.raises(RecordError, match="packet fires"):
-        startup.floor_lift(write(tmp_path / "floor.dat", *dark_loop(VTH - 0.01, 70)))
+        startup.floor_lift(write(tmp_path / "floor.dat", *dark_loop(VTH - 0.03, 70)))
 
 
 def test_ramp_counts_strays_and_reads_the_state_after_it(tmp_path):
@@ -131,14 +136,14 @@ def test_full_record_that_never_regulates_fails(tmp_path):
 # DAMAGED RECORDS
 
 def test_garbled_record_fails(tmp_path):
-    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.01, 140))
+    record = write(tmp_path / "proof.dat", *dark_loop(VTH - 0.03, 140))
     garble(record)
     with pytest.raises(RecordError):
         startup.proof(record)
 
 
 def test_truncated_record_fails(tmp_path):
-    record = truncate(write(tmp_path / "proof.dat", *dark_loop(VTH - 0.01, 140)), 30)
+    record = truncate(write(tmp_path / "proof.dat", *dark_loop(VTH - 0.03, 140)), 30)
     with pytest.raises(RecordError):
         startup.proof(record)
 
