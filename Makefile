@@ -102,3 +102,9 @@ power-up-check: $(VENV)/stamp $(LAYOUT)
 	printf '%s\n' "power_up_full slow" "power_up_klu tt" "power_up_klu slow" "power_up_klu fast" | \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 4 -L 1 sh -c \
 	  'signoff sim sweeps/power_up.toml $$0 --corner $$1 --out $(POWER_UP)/$$0_$$1 > $(POWER_UP)/$$0_$$1.log 2>&1; status=$$?; echo "== $$0 $$1"; cat $(POWER_UP)/$$0_$$1/spec/$$0/$$1/command.log || status=1; exit $$status'
+
+# lowest SNDR of the trimmed window on the model bench's grid and on twice its full
+# scales and phases, from the last sign-off run's model parameters, once outside CI
+.PHONY: sndr-grid
+sndr-grid: $(VENV)/stamp
+	PYTHONPATH=$(CURDIR) $(VPY) -m cahlux.gridcheck $(RUN)/model/tt $(RUN)/model/slow $(RUN)/model/fast

@@ -1,8 +1,11 @@
 """Full-scale trim: code search from short whole-circuit runs, and the transfer at the code found."""
 
+import fcntl
 import os
 import subprocess
 import sys
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from cahlux.records import RecordError, read_waveforms
@@ -25,6 +28,11 @@ PERIOD = 200e-9
 FIRST_EDGE = 10e-9
 SETTLE_CYCLES = 10
 SEARCH_CYCLES = 40
+
+# NGSPICE SLOTS
+# Command benches together run at most this many ngspice, which leaves two of the eight
+# cores to the plain decks that signoff runs beside them.
+SLOTS = 6
 
 
 def weight(code):
@@ -101,10 +109,39 @@ wrdata {name}.dat out bs trim3 trim2 trim1 trim0
 """
 
 
+@contextmanager
+def ngspice_slot():
+    """Hold one of the slots that every command bench's ngspice shares.
+
+    signoff starts the command benches of all corners side by side, and each may run two
+    or three decks, so without a shared count they start more ngspice than there are
+    cores. A slot is an exclusive lock on a file in the slot folder, which the system drops
+    when the process ends.
+    """
+    folder = Path(os.environ.get("CAHLUX_SLOTS", ROOT / "build" / "ngspice-slots"))
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for slot in range(SLOTS):
+            handle = open(folder / f"slot{slot}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield slot
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
 def run_deck(folder, name, text):
     """Run one deck on one thread and return what it printed."""
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with ngspice_slot():
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RecordError(f"ngspice failed on {name}, see {name}.log")

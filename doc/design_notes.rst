@@ -270,3 +270,37 @@ CI time
   bound. The SNDR of a first-order loop changes by up to 1.5 dB for a 0.05%
   change of full scale at one tone phase, which is why the row takes the
   lowest of fifteen points.
+- **Start-up read as a draw.** ``power_up`` read the start-up from one record
+  of the supply ramp and what followed, so the figure followed the state that
+  the ramp happened to leave. At slow nine stray packets fired during the ramp,
+  left the output at 13 mV and the summing node at 0.09 V at the end of the
+  ramp, and the lift took until 53.2 us. Under KLU no packet fired and the same
+  corner read 26.6 us. A part at tt whose ramp leaves strays behind would take
+  as long as the slow one, which the bench did not show. Every stray moves the
+  summing node about a sixth of the way to vref while the output sits at its
+  floor, and plate B is grounded every phase 1, so no ramp leaves the summing
+  node above vref. ``power_up`` now composes a bound from three runs: the ramp
+  and 10 us after it (strays counted, the state after the ramp checked against
+  the floor run's, the lift rate read), a run at full supply from the output
+  at ground and the summing node at vref (its level and lift after 13.4 us),
+  and a proof run from 30 mV under vth to the second packet. The lift between
+  the floor run's end and the proof's start is the distance over the lowest of
+  the three rates, which must agree within 25%.
+- **Proof run fired by the latch's start state.** The first proof run started
+  10 mV under vth to save cycles, and at slow it fired at its second decision,
+  at 0.21 us, where 10 mV of lift takes 0.73 us. The latch's state from the
+  operating point, not the output, fired that packet, and the bound would have
+  been short by the difference. The proof now starts 30 mV under vth, about
+  ten cycles of lift, and a first packet before the third decision fails the
+  run.
+- **Loop gain stopped short of the offset's range.** ``ota_loop`` held the
+  output at vth - 0.30 V, vth and vth + 0.435 V, but the comparator's trip
+  point moves the range that the loop uses. Over 30 mismatch samples at each
+  corner the trip point's mean less and plus three sigma were -35.6 and
+  +28.4 mV at tt, -36.5 and +28.8 mV at slow, and -35.1 and +28.2 mV at fast
+  (sigma 10.66, 10.88 and 10.55 mV), so the spread hardly moves with the
+  corner. The bench now holds the output at vth - 0.337 V and vth + 0.464 V at
+  every corner. At fast the lowest level, 0.387 V, takes the gain from 66.9 to
+  63.0 dB in both phases, the lowest of the three corners. The gain stays above the 60 dB
+  of the specification, but the 6 dB that the plan designed for does not hold
+  at the bottom of the widened range at fast.

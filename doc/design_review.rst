@@ -300,3 +300,100 @@ four-channel front end, which is not built yet, and are listed for it.
      - minor
      - One NMOS series switch. The leakage row stays.
      - planned for the multiplexer
+
+Fourth review round
+-------------------
+
+The third landing was run again in a clean clone on the slowest 8-core machine
+of this kind seen so far, its start-up waveforms and model logs were read, and
+the model was run over more tone phases. The plan's budget, start-up,
+output-range and route bullets changed, and one reviewer looked for faults
+against the budgets in them. Findings 27 to 30 bear on the landed design and
+are fixed. Finding 31 waits for the drawn top. Findings 32 to 36 come from the
+plan review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27. CI took 1962 s and 226 CPU-minutes on the slowest machine, 3.46
+       times the run where it was made. ``power_up`` at slow (1211 s) and
+       ``modulator_dc`` at slow (963 s) passed half of signoff's 30-minute
+       time-out.
+     - serious
+     - The budget is judged at 3.5 times a run here. ``power_up`` is two
+       short chains of runs (below), ``modulator_dc`` runs in three parts,
+       the model bench runs its search without the settling runs and its
+       transistor levels beside its other block runs, ``pd_bias`` counts 25
+       cycles a level, and the project rows start the longest bench first.
+       CI prints each bench's longest run.
+     - CI's wall, CPU and longest-run lines; cycle table and run times in the
+       read-me; CI-time note in the design notes
+   * - 28. The start-up figure was a draw of the ramp's numerical detail:
+       53.2 us at slow after nine stray packets, 26.6 us under KLU with none,
+       about 31 us at tt and fast.
+     - serious
+     - ``power_up`` composes a bound from a ramp run, a run from the floor
+       with the summing node at vref (the most that strays can leave), and a
+       proof run from 30 mV under vth. The lift between the floor run's end
+       and the proof's start is the distance over the lowest of the three
+       lift rates, which must agree within 25%.
+     - ``start_up`` at every corner; ``make power-up-check`` (one full record
+       at slow, the bound under KLU at three corners); start-up note in the
+       design notes
+   * - 29. At three sigma of the comparator's trip point the decisions reach
+       about 0.39 V at fast, under the 0.42 V at which ``ota_loop`` held the
+       output.
+     - serious
+     - ``ota_loop`` holds the output at vth - 0.337 V and vth + 0.464 V,
+       the loop's range widened by the widest mean less and plus three sigma
+       of the three corners (30 samples each, ``make offsets``).
+     - ``ota_dc_gain``, ``phase_margin`` and ``phase_margin_sampling`` at
+       every corner; offset-runs note
+   * - 30. The SNDR row covered the model's own code plus and minus half a
+       step at three phases (5.30 to 5.40 uA at tt), while the trimmed rows
+       allow 5.22 to 5.38 uA, and three phases read high.
+     - serious
+     - The model bench screens 65 full scales from 5.22 to 5.38 uA at 32
+       phases with a NumPy copy of the model's update, and runs the eight
+       lowest points in Icarus, whose decisions must equal the screen's.
+     - ``sndr`` at every corner; ``make sndr-grid`` (twice the full scales
+       and phases); tests of the screen against Icarus
+   * - 31. The route estimates hold no coupling to the summing node or the
+       integrator output.
+     - serious
+     - The routes' capacitances from the drawn top's extraction.
+     - planned for the drawn top
+   * - 32. At 1.5 times the cost a cycle the whole-circuit cycles alone pass
+       240 CPU-minutes on the slowest machine.
+     - serious
+     - An extracted cycle is measured before the leaves go into the corner
+       benches.
+     - planned for the drawn leaves
+   * - 33. One record of ramp, lift from the floor and proof is about 400
+       cycles, over 15 minutes there.
+     - serious
+     - Three short runs in two chains side by side: ramp then floor (181
+       cycles) beside the proof (133 cycles).
+     - ``start_up``; ``power_up``'s longest run in CI's run-time lines
+   * - 34. A proof of one packet period passes a loop that fires once and
+       stops.
+     - serious
+     - The proof needs the second packet, every decision between the two
+       inside the window.
+     - ``start_up``; tests of the proof reading
+   * - 35. Five single-level runs a corner at three corners would pass the
+       pool cap of eight ngspice.
+     - serious
+     - ``modulator_dc`` runs three parts a corner (244, 244 and 122 cycles),
+       ``power_up`` two chains, the model bench at most two ngspice.
+     - run times in the read-me
+   * - 36. One ratio stood for wall time, CPU time and the longest bench,
+       which scaled 3.46, 3.60 and up to 3.81 times.
+     - minor
+     - Each is judged against its own budget at 3.5 times a run here.
+     - CI's wall, CPU and longest-run lines

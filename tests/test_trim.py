@@ -110,3 +110,23 @@ def test_photocurrent_steps_once_and_rises_in_time():
     times, currents = points[0::2], points[1::2]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert currents == [LEVELS[0], LEVELS[0], LEVELS[1], LEVELS[1]]
+
+
+def test_ngspice_slots_hold_back_a_run_past_their_count(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setenv("CAHLUX_SLOTS", str(tmp_path))
+    monkeypatch.setattr(trim, "SLOTS", 2)
+    started = threading.Event()
+
+    def third():
+        with trim.ngspice_slot():
+            started.set()
+
+    with trim.ngspice_slot() as first, trim.ngspice_slot() as second:
+        assert {first, second} == {0, 1}
+        waiting = threading.Thread(target=third)
+        waiting.start()
+        assert not started.wait(1.5)
+    assert started.wait(5)
+    waiting.join()
