@@ -149,7 +149,7 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
 fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
 ``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
-commit 0fc9941, from the bench named in each row. The source
+commit 4a29071, from the bench named in each row. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
@@ -186,9 +186,9 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - DC linearity, five levels
      - code 0000, at most 1%
-     - 0.006
-     - 0.015
-     - 0.024
+     - 0.003
+     - 0.011
+     - 0.020
      - % of 5 uA
      - modulator_dc
      - extracted core
@@ -217,10 +217,10 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - trim
      - extracted core
    * - SNDR, -3 dBFS tone at 991.8 Hz
-     - OSR 128, lowest over the trim window, at least 58 dB
-     - 60.1
-     - 60.6
-     - 60.9
+     - OSR 128, lowest over 5.22 to 5.38 uA, at least 58 dB
+     - 59.1
+     - 59.7
+     - 60.0
      - dB
      - model
      - model
@@ -250,9 +250,9 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - Model against transistors
      - five DC levels, the model's code, at most 0.5%
-     - 0.22
+     - 0.21
      - 0.04
-     - 0.12
+     - 0.11
      - % of 5 uA
      - model
      - model and extracted core
@@ -267,7 +267,7 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
    * - Ones-density with the light off
      - at least 0.25%
      - 1.02
-     - 0.91
+     - 0.90
      - 0.98
      - %
      - pd_bias
@@ -276,7 +276,7 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - 0 and 5 uA, at most 20 mV
      - 7.14
      - 6.02
-     - 7.97
+     - 7.95
      - mV
      - pd_bias
      - extracted core
@@ -289,18 +289,18 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - pd_bias
      - extracted core
    * - Start-up after the supply ramp
-     - at most 100 us
-     - 31.2
-     - 53.2
-     - 30.4
+     - bound over the ramp's states, at most 100 us
+     - 48.1
+     - 55.6
+     - 46.9
      - us
      - power_up
      - extracted core
    * - OTA DC gain in the loop
-     - used output range, at least 60 dB
-     - 71.1
-     - 73.5
-     - 66.9
+     - output range widened by the comparator's offset, at least 60 dB
+     - 69.4
+     - 72.7
+     - 63.0
      - dB
      - ota_loop
      - extracted core
@@ -314,7 +314,7 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - Phase margin, sampling phase
      - at least 45 deg
-     - 55.5
+     - 55.6
      - 51.0
      - 57.0
      - deg
@@ -354,12 +354,14 @@ with the decision held low. The summing-node offset (the OTA's input offset
 and the plate-B switches' injection mismatch) adds 6.3 nA a millivolt, with a
 sigma of 1.4 mV across the samples. The comparator's trip point over 30
 mismatch samples of its slow ramp at tt has a mean of -3.6 mV and a sigma of
-10.7 mV (``make offsets``, run outside CI, with the comparator as a schematic).
+10.7 mV, and at slow and fast -3.8 and -3.4 mV with 10.9 and 10.6 mV
+(``make offsets``, run outside CI, with the comparator as a schematic).
 A trip offset moves only the level about which the integrator output
-regulates, not the ones-density. At -30 mV, the lowest sample, the output at
-the decisions reaches about 0.42 V, 30 mV under the lowest level at which
-``ota_loop`` measures the gain. The offset-runs note in ``doc/`` gives every
-sample.
+regulates, not the ones-density. ``ota_loop`` therefore holds the output at
+vth - 0.337 V and vth + 0.464 V, the loop's range widened by the widest mean
+less and plus three sigma of the three corners, and the gain and both phase
+margins above are the worst over that range. The offset-runs note in ``doc/``
+gives every sample at tt.
 
 Ones-density
 ------------
@@ -429,8 +431,8 @@ Spectrum
 .. image:: spectrum.png
 
 The plot is the model at tt at its code (1001), its predicted full scale of
-5.351 uA and the first tone phase (61.1 dB). The row takes the lowest point of
-the window, 60.1 dB at 5.403 uA.
+5.351 uA and the first tone phase (60.5 dB). The row takes the lowest point of
+the window, 59.1 dB at 5.325 uA.
 
 The real-number model (``model/cahlux.sv``) runs in Icarus with the block
 parameters of its corner: the leak from the OTA gain in the loop, the
@@ -439,9 +441,11 @@ and the packet, pedestal and capacitor ratio from ``dac_settle``, at the code
 that its own search finds on those predicted full scales. It
 runs 2^17 decisions of a -3 dBFS (of 5 uA) tone at 991.8 Hz, the coherent
 neighbour of 1 kHz, after 4096 decisions of settling, and the SNDR is taken
-at OSR 128 with a Hann window. The ``sndr`` row is the lowest over five full
-scales across the trim window (the trimmed full scale plus and minus half a
-step) and three tone phases.
+at OSR 128 with a Hann window. The ``sndr`` row holds over the whole window
+that the trimmed-full-scale rows allow, 5.22 to 5.38 uA. A NumPy copy of the
+model's update screens 65 full scales at 32 tone phases, and Icarus runs the
+eight lowest points, whose bitstreams must equal the screen's. The row is the
+lowest of those Icarus runs.
 
 Decimator
 ---------

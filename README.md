@@ -104,7 +104,7 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 ## Results
 
 Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
-ran it in a clean clone of commit 0fc9941 with an empty HOME, at the three
+ran it in a clean clone of commit 4a29071 with an empty HOME, at the three
 corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
 R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
 simulated as extracted from its drawn layout (capacitance only), and the other
@@ -116,32 +116,32 @@ typical value beside it.
 
 | row | limit | worst | at | typical |
 |---|---|---|---|---|
-| OTA DC gain over the used output range | at least 60 dB | 66.9 dB | fast | 71.1 dB |
+| OTA DC gain over the used output range, widened by the comparator's offset | at least 60 dB | 63.0 dB | fast | 69.4 dB |
 | phase margin, integrating phase | at least 60 deg | 72.7 deg | fast | 74.3 deg |
 | phase margin, sampling phase | at least 45 deg | 51.0 deg | slow | 55.5 deg |
 | packet settling to 0.1% | at most 80 ns | 37.2 ns | slow | 35.9 ns |
 | comparator, 1 mV resolved (schematic) | at most 10 ns | 2.47 ns | slow | 0.79 ns |
-| DC linearity, five levels, code 0000 | at most 1% FS | 0.024% FS | fast | 0.006% FS |
+| DC linearity, five levels, code 0000 | at most 1% FS | 0.020% FS | fast | 0.003% FS |
 | full scale at typical, code 0000 | 5.82 to 6.18 uA | | | 6.09 uA |
 | input range, code 0000 | at least 5.1 uA | 5.27 uA | fast | 6.03 uA |
 | trimmed full scale, lowest (project row) | 5.22 to 5.38 uA | 5.25 uA | slow | 5.26 uA |
 | trimmed full scale, highest (project row) | 5.22 to 5.38 uA | 5.32 uA | fast | 5.26 uA |
 | trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.20 uA |
 | photodiode node, five mismatch samples | at most 20 mV | 7.15 mV | tt sample 2 | |
-| photodiode node, every corner (project row) | at most 20 mV | 7.97 mV | fast | 7.14 mV |
+| photodiode node, every corner (project row) | at most 20 mV | 7.95 mV | fast | 7.14 mV |
 | ones-density in the dark, five samples (project row) | at least 0.25% | 1.03% | tt sample 3 | |
-| ones-density in the dark, every corner (project row) | at least 0.25% | 0.91% | slow | 1.02% |
+| ones-density in the dark, every corner (project row) | at least 0.25% | 0.90% | slow | 1.02% |
 | ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.55% | tt | 0.99% mean, 0.15% sigma |
 | analog supply current | at most 1.0 mA | | | 0.225 mA |
-| start-up after the supply ramp | at most 100 us | 53.2 us | slow | 31.2 us |
+| start-up after the supply ramp, bound over the states the ramp can leave | at most 100 us | 55.6 us | slow | 48.1 us |
 | non-overlap gaps (project rows) | 2 to 6 ns | 2.30 to 4.57 ns | fast, slow | 2.96 to 3.01 ns |
 | early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
 | phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.36 ns | slow | 0.30 ns |
 | lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
 | input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
 | settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 35.9 ns |
-| SNDR, -3 dBFS tone, lowest over the trim window (model) | at least 58 dB | 60.1 dB | tt | 60.1 dB |
-| model against transistors, five DC levels | at most 0.5% FS | 0.22% FS | tt | 0.22% FS |
+| SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 32 phases (model) | at least 58 dB | 59.1 dB | tt | 59.1 dB |
+| model against transistors, five DC levels | at most 0.5% FS | 0.21% FS | tt | 0.21% FS |
 | decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
 | decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
 | decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
@@ -161,7 +161,7 @@ every run is the extracted netlist, which each run folder's `cells.spice`
 opens with "integrator, extracted by Magic". The drawn core passes Magic DRC,
 the kit's KLayout deck and netgen LVS in `signoff run signoff/integrator.toml`,
 whose own row holds the OTA gain of the extracted core with the bias block and
-comparator as load (66.9 dB at fast). The comparator, latch, clock generator
+comparator as load. The comparator, latch, clock generator
 and DAC driver are not drawn, so their rows come from their schematics.
 
 The input noise is an estimate, because ngspice has no periodic noise analysis.
@@ -184,13 +184,33 @@ slow ramp of the comparator for its offset, and `dac_settle`, which reads the
 packet and the pedestal as output steps a cycle and the integrating
 capacitance from a known 1 uA into the summing node. The full scale is the
 packet step times Cint times 5 MHz. The model runs the trim search on these
-predicted full scales, one `dac_settle` a code, and the real-number model
-(`model/cahlux.sv`) runs in Icarus with the parameters of the code it finds.
-The SNDR is the lowest over five full scales across the trim window and three
-tone phases, 2^17 decisions each. The whole circuit then runs the five DC
-levels at that code, 20 counted cycles a level, only to compare: nothing of
-the model comes from it. The bench prints its predicted full scale and
-pedestal beside the ones fitted to the transistor levels.
+predicted full scales, one short `dac_settle` a code, and takes the settling
+error from one full `dac_settle` at the code it finds. The SNDR row holds over
+the whole window that the trimmed-full-scale rows allow, 5.22 to 5.38 uA. A
+NumPy copy of the model's update (`cahlux/screen.py`) screens 65 full scales
+2.5 nA apart at 32 tone phases, 2^17 decisions each, and the real-number
+model (`model/cahlux.sv`) runs in Icarus at the eight lowest points. Each
+Icarus bitstream must equal the screen's decision for decision, and the row
+is the lowest Icarus figure. `make sndr-grid` takes the lowest point again
+over twice the full scales and phases from a run's model parameters. The whole
+circuit runs the five DC levels at the model's code, 20 counted cycles a
+level, beside the other block runs and only to compare: nothing of the model
+comes from it. The bench prints its predicted full scale and pedestal beside
+the ones fitted to the transistor levels.
+
+The start-up row is a bound over the states that the supply ramp can leave,
+because the ramp's own state follows numerical detail (at slow nine stray
+packets under the sparse solver, none under KLU). `power_up` runs three short
+records. The ramp run (the 10 us ramp and 10 us at full supply) counts the
+strays and reads the state that the ramp leaves and the pedestal's lift. The
+floor run starts at full supply with the output at ground and the summing
+node at vref, more charge than any count of strays leaves, and reads its level
+and lift after 13.4 us. The proof run starts 30 mV under vth and must fire a
+packet and then a second one with every decision between them inside the
+window. The bound is the 1 us from the supply's 90% point to the end of the
+ramp, the floor run, the lift from the floor run's end to the proof's start
+at the lowest of the three lift rates (which must agree within 25%), and the
+proof's time to its first packet.
 
 Four planted faults are run by `signoff run`: the bias block with its cascode
 ports swapped (caught by `ota_dc_gain`), the bias block's copy of the master
