@@ -29,18 +29,21 @@ FREQUENCY = RATE * spectrum.coherent_bin(1e3, RATE, COUNT) / COUNT
 # TRIM WINDOW
 # The trimmed-full-scale rows allow 5.22 to 5.38 uA, so the SNDR row holds over all of it.
 # A first-order loop's SNDR dips by over a decibel between neighbouring full scales and
-# phases, so the screen takes 65 full scales (2.5 nA apart) and 32 phases, where doubling
-# both moved the lowest by less than 0.3 dB. Icarus then runs the lowest screened points.
+# phases. 65 full scales at 32 phases missed a dip at slow that twice as many found 0.37 dB
+# lower, so the screen takes 129 full scales (1.25 nA apart) at 64 phases, where doubling
+# both moved the lowest by less than 0.3 dB at every corner. Icarus then runs the lowest
+# screened points.
 WINDOW_UA = (5.22, 5.38)
-SCREEN_FULL_SCALES = 65
-SCREEN_PHASES = 32
+SCREEN_FULL_SCALES = 129
+SCREEN_PHASES = 64
 CONFIRMED = 8
 
 # DC AGREEMENT
-# The residual charge makes 20 counted cycles a level as exact as 120, so the transistor levels
-# are one run of 150 cycles.
+# The residual charge makes 20 counted cycles a level as exact as 120, and two settling cycles
+# a level as exact as ten, so the transistor levels are one run of 110 cycles.
 LEVELS = (0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6)
 LEVEL_CYCLES = 20
+LEVEL_SETTLE = 2
 MODEL_DC_COUNT = 2 ** 14
 
 # PACKET BENCH
@@ -124,8 +127,8 @@ def comparator_offset(folder):
 
 def transistor_levels(folder, code, step):
     """Whole circuit at the five levels, one run, and its best-fit transfer."""
-    record = trim.run_levels(folder, code, LEVEL_CYCLES, LEVELS, "levels")
-    densities = [level["density"] for level in trim.densities(record, code, LEVEL_CYCLES, LEVELS, step)]
+    record = trim.run_levels(folder, code, LEVEL_CYCLES, LEVELS, "levels", LEVEL_SETTLE)
+    densities = [level["density"] for level in trim.densities(record, code, LEVEL_CYCLES, LEVELS, step, LEVEL_SETTLE)]
     return densities, fit_transfer(LEVELS, densities)
 
 

@@ -47,8 +47,8 @@ def test_twice_the_full_scale_halves_the_ones():
 def test_window_covers_the_trimmed_rows_with_its_grid():
     full_scales, phases = model.window_points()
     assert full_scales[0] == pytest.approx(5.22e-6) and full_scales[-1] == pytest.approx(5.38e-6)
-    assert len(full_scales) == 65 and np.diff(full_scales) == pytest.approx(2.5e-9)
-    assert len(phases) == 32 and phases[1] == pytest.approx(2 * math.pi / 32)
+    assert len(full_scales) == 129 and np.diff(full_scales) == pytest.approx(1.25e-9)
+    assert len(phases) == 64 and phases[1] == pytest.approx(2 * math.pi / 64)
 
 
 def test_lowest_comes_from_icarus_at_the_lowest_screened_points(tmp_path):
