@@ -149,7 +149,7 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
 fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
 ``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
-commit 4a29071, from the bench named in each row. The source
+commit 75a34ba, from the bench named in each row. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
@@ -218,9 +218,9 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - SNDR, -3 dBFS tone at 991.8 Hz
      - OSR 128, lowest over 5.22 to 5.38 uA, at least 58 dB
-     - 59.1
-     - 59.7
-     - 60.0
+     - 58.9
+     - 59.3
+     - 59.3
      - dB
      - model
      - model
@@ -250,9 +250,9 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - Model against transistors
      - five DC levels, the model's code, at most 0.5%
-     - 0.21
-     - 0.04
-     - 0.11
+     - 0.20
+     - 0.06
+     - 0.12
      - % of 5 uA
      - model
      - model and extracted core
@@ -432,7 +432,7 @@ Spectrum
 
 The plot is the model at tt at its code (1001), its predicted full scale of
 5.351 uA and the first tone phase (60.5 dB). The row takes the lowest point of
-the window, 59.1 dB at 5.325 uA.
+the window, 58.9 dB at 5.344 uA.
 
 The real-number model (``model/cahlux.sv``) runs in Icarus with the block
 parameters of its corner: the leak from the OTA gain in the loop, the
@@ -443,7 +443,7 @@ runs 2^17 decisions of a -3 dBFS (of 5 uA) tone at 991.8 Hz, the coherent
 neighbour of 1 kHz, after 4096 decisions of settling, and the SNDR is taken
 at OSR 128 with a Hann window. The ``sndr`` row holds over the whole window
 that the trimmed-full-scale rows allow, 5.22 to 5.38 uA. A NumPy copy of the
-model's update screens 65 full scales at 32 tone phases, and Icarus runs the
+model's update screens 129 full scales at 64 tone phases, and Icarus runs the
 eight lowest points, whose bitstreams must equal the screen's. The row is the
 lowest of those Icarus runs.
 

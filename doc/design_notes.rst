@@ -304,3 +304,94 @@ CI time
   63.0 dB in both phases, the lowest of the three corners. The gain stays above the 60 dB
   of the specification, but the 6 dB that the plan designed for does not hold
   at the bottom of the widened range at fast.
+- **SNDR read over the model's own window.** The model bench took the SNDR
+  over its code's predicted full scale plus and minus half a trim step at
+  three tone phases, 15 points, and read 60.1 dB at tt. The trimmed rows allow
+  5.22 to 5.38 uA, wider than that window and offset from it at tt, and three
+  phases read high. The bench now screens the whole window with a NumPy copy
+  of the model's update, term for term and with the ten digits that Icarus is
+  given, and runs the eight lowest points in Icarus, whose bitstreams must
+  equal the screen's. On the model parameters of the clean-clone run of
+  4a29071 (``make sndr-grid`` and the same reading at other grid sizes), the
+  lowest point was:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Full scales x phases
+       - tt (dB)
+       - slow (dB)
+       - fast (dB)
+     * - 65 x 32
+       - 59.10
+       - 59.71
+       - 59.99
+     * - 97 x 48
+       - 59.10
+       - 59.41
+       - 59.16
+     * - 129 x 64
+       - 58.94
+       - 59.34
+       - 59.32
+     * - 193 x 96
+       - 59.10
+       - 59.41
+       - 59.16
+     * - 257 x 128
+       - 58.91
+       - 59.16
+       - 59.32
+
+  From 65 x 32 to 129 x 64 the slow corner moved by 0.37 dB, over the 0.3 dB
+  that we allow, so the bench takes 129 x 64. From there to 257 x 128 the
+  lowest moved by 0.03, 0.18 and 0.00 dB. The 97 x 48 grid, whose points lie
+  off the others, read 59.16 dB at fast, 0.16 dB under the finer grids there,
+  so the row's figure can sit up to about 0.2 dB above the lowest of a denser
+  grid. Every grid stays above 58.9 dB. The screen adds about 60 s of one core
+  a corner.
+- **Start-up bound against one record and the other solver.** ``make
+  power-up-check`` ran one record of the ramp and the 120 us after it at slow,
+  read as the former bench read it, beside the bound, and the bound under KLU
+  at the three corners. The full record read 53.21 us with nine strays in the
+  ramp, under the bound of 55.60 us from the same run. Under KLU the bound read
+  48.07, 56.25 and 46.84 us at tt, slow and fast, against 48.05, 55.60 and
+  46.89 us with the sparse solver in the clean-clone run, although KLU fired
+  no stray at slow where the sparse solver fired nine. The three lift rates of
+  each run agreed within 20%, the floor run's being the highest, because the
+  OTA is still recovering from saturation at its end.
+- **CI over its budget on the slowest machine.** The clean-clone run of
+  commit 4e28dfd took 1962 s and 226 CPU-minutes on the slowest machine of
+  this kind, 3.46 times the run where it was made, and ``power_up`` at slow
+  took 1211 s. The same commit took 658 s and 71 CPU-minutes here, and its
+  longest runs were ``power_up`` at slow (392 s), the ``model`` bench at slow
+  (282 s) and ``modulator_dc`` at slow (281 s). We judge a run here at 3.5
+  times its figures: at most 514 s, 68 CPU-minutes and 257 s for a bench.
+  Three runs tried to meet that, each a clean clone with an empty HOME.
+
+  1. ``power_up`` as the bound of three short runs, ``modulator_dc`` in three
+     parts, the model's search without the settling runs and its transistor
+     levels beside its other block runs, ``pd_bias`` at 25 counted cycles a
+     level (tt figures within 0.002 mV and 0.002% of the 40-cycle run), the
+     project rows longest bench first, and the tests and the core's
+     configuration beside the whole circuit: 640 s, 74 CPU-minutes, longest
+     run ``modulator_dc`` at slow, 304 s. Up to about 20 ngspice ran at once,
+     and a whole-circuit cycle cost 1.25 s in place of 0.7 s.
+  2. The command benches share six ngspice slots: 605 s, 65 CPU-minutes,
+     longest run ``modulator_dc`` at fast, 412 s, most of it waiting for a
+     slot.
+  3. Commit 75a34ba, with the model's transistor levels at two settling cycles
+     a level (agreement within 0.014% FS of the ten-cycle run) and the SNDR
+     screen at 129 x 64: 552 s, 61 CPU-minutes, longest run the ``model``
+     bench at slow, 317 s.
+
+  At 3.5 times the third run is 32.2 minutes and 214 CPU-minutes, and its
+  longest bench 18.5 minutes, so the CPU budget holds and the wall time and
+  the longest bench do not. Runs differ by several percent from one to the
+  next on this machine. The whole-circuit cycles (4152) are fixed by the rows:
+  120 counted cycles a level at five levels and three corners in
+  ``modulator_dc``, five mismatch samples in ``pd_bias``, and the ramp and
+  proof of ``power_up``. The spec group used about 6.9 of the 8 cores on
+  average, so the wall time follows the CPU time, and the faults add 56 s
+  after it. ``sum_offset`` costs about 600 time points a cycle at reltol 1e-4,
+  which it needs (see its note), so its 30 samples take about 400 CPU-s.

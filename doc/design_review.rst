@@ -358,7 +358,7 @@ plan review.
        step at three phases (5.30 to 5.40 uA at tt), while the trimmed rows
        allow 5.22 to 5.38 uA, and three phases read high.
      - serious
-     - The model bench screens 65 full scales from 5.22 to 5.38 uA at 32
+     - The model bench screens 129 full scales from 5.22 to 5.38 uA at 64
        phases with a NumPy copy of the model's update, and runs the eight
        lowest points in Icarus, whose decisions must equal the screen's.
      - ``sndr`` at every corner; ``make sndr-grid`` (twice the full scales

@@ -104,7 +104,7 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 ## Results
 
 Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
-ran it in a clean clone of commit 4a29071 with an empty HOME, at the three
+ran it in a clean clone of commit 75a34ba with an empty HOME, at the three
 corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
 R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
 simulated as extracted from its drawn layout (capacitance only), and the other
@@ -140,8 +140,8 @@ typical value beside it.
 | lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
 | input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
 | settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 35.9 ns |
-| SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 32 phases (model) | at least 58 dB | 59.1 dB | tt | 59.1 dB |
-| model against transistors, five DC levels | at most 0.5% FS | 0.21% FS | tt | 0.21% FS |
+| SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 64 phases (model) | at least 58 dB | 58.9 dB | tt | 58.9 dB |
+| model against transistors, five DC levels | at most 0.5% FS | 0.20% FS | tt | 0.20% FS |
 | decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
 | decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
 | decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
@@ -187,8 +187,8 @@ packet step times Cint times 5 MHz. The model runs the trim search on these
 predicted full scales, one short `dac_settle` a code, and takes the settling
 error from one full `dac_settle` at the code it finds. The SNDR row holds over
 the whole window that the trimmed-full-scale rows allow, 5.22 to 5.38 uA. A
-NumPy copy of the model's update (`cahlux/screen.py`) screens 65 full scales
-2.5 nA apart at 32 tone phases, 2^17 decisions each, and the real-number
+NumPy copy of the model's update (`cahlux/screen.py`) screens 129 full scales
+1.25 nA apart at 64 tone phases, 2^17 decisions each, and the real-number
 model (`model/cahlux.sv`) runs in Icarus at the eight lowest points. Each
 Icarus bitstream must equal the screen's decision for decision, and the row
 is the lowest Icarus figure. `make sndr-grid` takes the lowest point again
@@ -256,7 +256,7 @@ make test       # tests of the measurement code
 `make convert` builds the core's layout, then prints the ones-density of each
 level, counted with the residual integrator charge, and the best-fit full
 scale, range and linearity. The run is kept in `build/convert`. `make test`
-runs 150 tests and one listed miss: the ideal first-order loop under the
+runs 173 tests and one listed miss: the ideal first-order loop under the
 conditions of the column-level paper ("A Prototype CMOS Image Sensor with a
 Column-Level Modulation Architecture", section on the SQNR of the first-order
 1-bit modulator) averages 48.4 dB over 32 tone phases, 3.8 dB under the
@@ -269,12 +269,15 @@ behavioural 48 dB.
 full scales of 4.8 to 7.0 uA at the typical parameters and redraws
 `doc/sndr_full_scale.png`, `make flow` takes the decimator through the flow
 into `build/flow`, `make offsets` runs 30 mismatch samples of the comparator's
-trip point, `make trim-count` runs the trim search from bit counts, and
+trip point at each corner, `make trim-count` runs the trim search from bit counts, `make power-up-check`
+holds the start-up bound against one full record at slow and runs it under
+KLU, `make sndr-grid` reads the SNDR window on twice the model bench's grid, and
 `make datasheet` redraws the transfer and spectrum
 plots from the last `signoff run signoff/cahlux.toml`. CI runs `.ci/run`, which runs the
 tests, builds the layout, then `signoff run signoff/integrator.toml` (DRC, LVS
-and the core's own row) and `signoff run signoff/cahlux.toml`, and prints the
-pending list and its own wall time.
+and the core's own row) beside `signoff run signoff/cahlux.toml`, and prints
+the longest run of each bench, the pending list, and its own wall and CPU
+time.
 
 ## Layout of the repository
 
@@ -296,53 +299,44 @@ pending list and its own wall time.
 
 ## Benches and run time
 
-CI's cost is counted in whole-circuit cycles, because machines of this kind
-run the same work up to 3.5 times apart. The table gives the cycles that each
-whole-circuit bench simulates, at each corner and in all. `trim` runs 100
-cycles a code (two levels of 10 settling and 40 counted cycles) at two or
-three codes, and the `model` bench 150 cycles for its five levels beside its
-block runs. `modulator_dc` runs its first three levels and its last two in two
-runs side by side, so that its longest run at slow stays well inside half its
-30-minute time-out on a slower machine. `power_up` ends 25 cycles after the
-loop has regulated for 100 decisions with two packets (475 cycles at slow and
-325 at tt and fast in the last run), and runs all 650 cycles when it has not.
-`sum_offset` runs the blocks of `dac_settle` for 8 cycles, at a tighter
-tolerance.
+CI's cost is counted in whole-circuit cycles. The table gives the cycles that
+each whole-circuit bench simulates. `modulator_dc` runs its five levels as
+two, two and one level in three runs side by side. `power_up` runs its ramp
+run (101 cycles) and then its floor run (70) beside its proof run (133).
+`trim` runs 100 cycles a code (two levels of 10 settling and 40 counted
+cycles) at two or three codes, and the `model` bench 110 cycles for its five
+levels beside its comparator ramp and settling run. `sum_offset` runs the
+blocks of `dac_settle` for 8 cycles at a tighter tolerance. The command
+benches share six ngspice slots (`trim.ngspice_slot`), so that signoff's plain
+decks keep two of the eight cores.
 
-| bench | cycles a run | runs | cycles in all |
-|---|---|---|---|
-| `modulator_dc` | 366 and 244, side by side | 3 corners | 1830 |
-| `pd_bias` | 90 | 3 corners and 5 samples at tt | 720 |
-| `power_up` | 325 to 650 | 3 corners | 1125 in the run below, 1950 at most |
-| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most |
-| `model` | 150 | 3 corners | 450 |
-| whole circuit | | | 4725 in the run below, 5850 at most |
-| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 |
+| bench | cycles a run | runs | cycles in all | longest run |
+|---|---|---|---|---|
+| `modulator_dc` | 244, 244 and 122 side by side | 3 corners | 1830 | 225 s (fast) |
+| `pd_bias` | 60 | 3 corners and 5 samples at tt | 480 | 54 s |
+| `power_up` | 171 beside 133 | 3 corners | 912 | 297 s (slow) |
+| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 201 s (slow) |
+| `model` | 110 | 3 corners | 330 | 317 s (slow) |
+| whole circuit | | | 4152 in the run below | |
+| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 14 s |
 
-The first release ran about 15,000 whole-circuit cycles: the trim search
-inside the `model` bench, its five levels as separate runs, the bias fault
-rerunning the whole `model` bench at three corners, a 760-cycle `trim` bench
-and longer records (260 cycles in `pd_bias`, 650 in `modulator_dc`). The levers and their figures before and
-after are in the CI-time note of the design notes. Every command bench runs
-one ngspice at a time, except `modulator_dc` with two, so at most three
-more run at once than signoff's one a core.
-
-`.ci/run` in a clean clone of commit 0fc9941 with an empty HOME, on the
-8-core machine where this release was made, took 567 s of wall time and
-3771 s (62 CPU-minutes) of CPU, and ended SIGNOFF PASS for both
-configurations. The longest bench was `power_up` at slow, 332 s beside the
-others. Under that load a whole-circuit cycle cost about 0.7 s
-(`modulator_dc` at slow ran 366 cycles in 253 s). Run alone, the 610-cycle
-`modulator_dc` of the previous form took 398 s at slow and `power_up` at tt
-ran at about 0.58 s a cycle. The slower machine of this kind ran `power_up` at
-tt alone at 1.3 s a cycle, about 2.3 times slower, which puts this CI at
-about 145 CPU-minutes and 22 minutes there, and its longest bench at about
-13 minutes under load, against a budget of 240 CPU-minutes, 30 minutes and
-half of each bench's time-out. These are estimates from the cycle counts, not
-runs on that machine.
+The longest runs come from `.ci/run` in a clean clone of commit 75a34ba with an
+empty HOME, beside the other runs, and include the time that a command bench
+waited for an ngspice slot. That run took 552 s of wall time and 3671 s
+(61 CPU-minutes) of CPU on this 8-core machine, and ended SIGNOFF PASS for
+both configurations. The budget is 30 minutes and 240 CPU-minutes on the
+slowest machine of this kind, with every bench under half of its 30-minute
+time-out, judged here at 3.5 times a run. At 3.5 times, the CPU time (214
+CPU-minutes) is met, but the wall time (32.2 minutes) and the longest bench
+(the `model` bench at slow, 18.5 minutes) are not. The budget is listed in
+`signoff/pending`, with the three runs that tried to meet it in the CI-time
+note of the design notes.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
-The comparator's offset spread (`make offsets`, about 26 CPU-minutes) and the
-trim from bit counts (`make trim-count`, 30 to 40 minutes of one thread a
-corner) run outside CI too, with their notes in `doc/`.
+The comparator's offset spread (`make offsets`, about 26 CPU-minutes a
+corner), the trim from bit counts (`make trim-count`, 30 to 40 minutes of one
+thread a corner), the start-up check (`make power-up-check`) and the SNDR grid
+check (`make sndr-grid`) run outside CI too, with their results in the notes in
+`doc/`. The crossing runs of `power_up` were made with the single-record bench
+that came before the bound.
