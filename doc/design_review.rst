@@ -377,7 +377,7 @@ plan review.
    * - 33. One record of ramp, lift from the floor and proof is about 400
        cycles, over 15 minutes there.
      - serious
-     - Three short runs in two chains side by side: ramp then floor (181
+     - Three short runs in two chains side by side: ramp then floor (171
        cycles) beside the proof (133 cycles).
      - ``start_up``; ``power_up``'s longest run in CI's run-time lines
    * - 34. A proof of one packet period passes a loop that fires once and
