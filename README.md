@@ -330,7 +330,8 @@ time-out, judged here at 3.5 times a run. At 3.5 times, the CPU time (214
 CPU-minutes) is met, but the wall time (32.2 minutes) and the longest bench
 (the `model` bench at slow, 18.5 minutes) are not. The budget is listed in
 `signoff/pending`, with the three runs that tried to meet it in the CI-time
-note of the design notes.
+note of the design notes. A second clean-clone run of the same code (commit
+4424ba6) took 606 s and 65 CPU-minutes, with the same figures.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
