@@ -148,7 +148,7 @@ def simulate(folder, name, parameters, count, settle):
     """Compile the model and its testbench with these parameters, run it and read its bitstream."""
     overrides = []
     for key, value in parameters.items():
-        overrides += ["-P", f"cahlux_tb.{key}={value:.10g}"]
+        overrides += ["-P", f"cahlux_tb.{key}={screen.DIGITS.format(value)}"]
     overrides += ["-P", f"cahlux_tb.COUNT={count}", "-P", f"cahlux_tb.SETTLE={settle}"]
     binary = folder / f"{name}.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides
@@ -163,13 +163,20 @@ def simulate(folder, name, parameters, count, settle):
     return spectrum.read_bitstream(record, count)
 
 
-def tone_sndr(folder, parameters, full_scale, phase, name=None):
-    name = name or f"tone_{full_scale * 1e9:.0f}n_{phase:.3f}"
+def tone_bits(folder, parameters, full_scale, phase, name):
     run = dict(parameters, FULL_SCALE=full_scale, DC=DC, AMPLITUDE=AMPLITUDE,
                FREQUENCY=FREQUENCY, PHASE=phase)
-    bits = simulate(folder, name, run, COUNT, SETTLE)
+    return simulate(folder, name, run, COUNT, SETTLE)
+
+
+def tone_result(bits, full_scale, phase):
     result = spectrum.sndr(bits, spectrum.coherent_bin(FREQUENCY, RATE, COUNT), COUNT // (2 * OSR))
     return {"full_scale_ua": full_scale * 1e6, "phase": phase, "sndr_db": result["sndr_db"]}
+
+
+def tone_sndr(folder, parameters, full_scale, phase):
+    bits = tone_bits(folder, parameters, full_scale, phase, f"tone_{full_scale * 1e9:.0f}n_{phase:.3f}")
+    return tone_result(bits, full_scale, phase)
 
 
 def window_points(count=SCREEN_FULL_SCALES, phases=SCREEN_PHASES):
@@ -185,12 +192,12 @@ def confirmed_lowest(folder, parameters, full_scales, phases, confirmed=CONFIRME
     tones = []
     for row in rows[:confirmed]:
         name = f"window_{row['full_scale'] * 1e12:.0f}p_{row['phase']:.4f}"
-        tone = tone_sndr(folder, parameters, row["full_scale"], row["phase"], name)
+        bits = tone_bits(folder, parameters, row["full_scale"], row["phase"], name)
         screened = screen.point(parameters, row["full_scale"], row["phase"], COUNT, SETTLE, DC, AMPLITUDE, FREQUENCY)
-        differ = int(np.sum(spectrum.read_bitstream(folder / f"{name}.bits", COUNT) != screened))
+        differ = int(np.sum(bits != screened))
         if differ:
             raise RecordError(f"{name}: the screen and the model differ in {differ} decisions")
-        tones.append(tone)
+        tones.append(tone_result(bits, row["full_scale"], row["phase"]))
     return rows, tones
 
 

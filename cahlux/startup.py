@@ -83,6 +83,12 @@ def cycles(time, waves):
     return edges, out, bits
 
 
+def window(time, waves, edges, out):
+    """vth at the record's end, and which decisions lie inside the window about it."""
+    vth = float(sample(time, waves["vth"], [edges[-1]])[0])
+    return vth, (out > vth - STEP - MARGIN) & (out < vth + MARGIN)
+
+
 def lift_rate(edges, out, bits, start, stop):
     """Slope of the output at the decisions from start to stop, where no packet fires."""
     inside = (edges >= start) & (edges <= stop)
@@ -126,14 +132,13 @@ def proof(record):
     """First and second packets from just under vth, with every decision between them in the window."""
     time, waves = read_waveforms(record, RECORD)
     edges, out, bits = cycles(time, waves)
-    vth = float(sample(time, waves["vth"], [edges[-1]])[0])
+    vth, inside = window(time, waves, edges, out)
     packets = np.flatnonzero(bits)
     if len(packets) < 2:
         raise RecordError("the proof run fired fewer than two packets")
     first, second = packets[:2]
     if first < FIRST_PROOF_CYCLE:
         raise RecordError(f"the proof run fired at cycle {first}, before its output could reach vth")
-    inside = (out > vth - STEP - MARGIN) & (out < vth + MARGIN)
     if not inside[first : second + 1].all():
         raise RecordError(f"a decision from cycle {first} to {second} lies outside the window")
     return {
@@ -150,8 +155,7 @@ def full_record(record):
     stretch of decisions inside the window, which must hold a second packet."""
     time, waves = read_waveforms(record, RECORD)
     edges, out, bits = cycles(time, waves)
-    vth = float(sample(time, waves["vth"], [edges[-1]])[0])
-    inside = (out > vth - STEP - MARGIN) & (out < vth + MARGIN)
+    _, inside = window(time, waves, edges, out)
     outside = np.flatnonzero(~inside)
     first_inside = outside[-1] + 1 if len(outside) else 0
     packets = np.flatnonzero(bits & (edges >= SUPPLY_UP) & (np.arange(len(edges)) >= first_inside))
@@ -182,7 +186,6 @@ def compose(ramp, floor, regulated, floor_sum):
     return {
         "settle_us": 1e6 * (RAMP - SUPPLY_UP + floor["duration"] + lift + regulated["first"]),
         "lift_us": 1e6 * lift,
-        "rates": rates,
     }
 
 
