@@ -389,8 +389,10 @@ CI time
   longest bench 18.5 minutes, so the CPU budget holds and the wall time and
   the longest bench do not. Runs differ by several percent from one to the
   next on this machine: commit 4424ba6, whose code is that of 75a34ba, took
-  606 s, 65 CPU-minutes and 368 s for the ``model`` bench at tt, with the same
-  figures. The whole-circuit cycles (4152) are fixed by the rows:
+  606 s, 65 CPU-minutes and 368 s for the ``model`` bench at tt, and commit
+  983c752 took 731 s, 80 CPU-minutes and 453 s for the ``model`` bench at tt,
+  all with the same figures. At 3.5 times the last is over the CPU budget as
+  well. The whole-circuit cycles (4152) are fixed by the rows:
   120 counted cycles a level at five levels and three corners in
   ``modulator_dc``, five mismatch samples in ``pd_bias``, and the ramp and
   proof of ``power_up``. The spec group used about 6.9 of the 8 cores on

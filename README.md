@@ -331,7 +331,10 @@ CPU-minutes) is met, but the wall time (32.2 minutes) and the longest bench
 (the `model` bench at slow, 18.5 minutes) are not. The budget is listed in
 `signoff/pending`, with the three runs that tried to meet it in the CI-time
 note of the design notes. A second clean-clone run of the same code (commit
-4424ba6) took 606 s and 65 CPU-minutes, with the same figures.
+4424ba6) took 606 s and 65 CPU-minutes, and a third (commit 983c752, whose
+only code change reads the same records more simply) 731 s and 80
+CPU-minutes, with the same figures. Runs of the same code here spread by over
+30%, and at 3.5 times the third is over the CPU budget too.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
