@@ -14,13 +14,20 @@ $(VENV)/stamp: requirements.txt
 test: $(VENV)/stamp
 	$(VPY) -m pytest -q tests
 
-# drawn integrator core, which every bench simulates extracted
+# drawn blocks: the integrator core, the leaves that have a script, and the top
 LAYOUT := build/gds/integrator.gds
+LEAVES := $(filter $(addprefix layout/,bias.py comparator.py srlatch.py clockgen.py dacdrive.py),$(wildcard layout/*.py))
+DRAWN := $(LAYOUT) $(patsubst layout/%.py,build/gds/%.gds,$(LEAVES) $(wildcard layout/cahlux.py))
 
-layout: $(LAYOUT)
+layout: $(DRAWN)
 
 $(LAYOUT): $(VENV)/stamp $(wildcard layout/*.py)
 	$(VPY) layout/integrator.py --out $@
+
+build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/stamp
+	$(VPY) layout/$*.py
+
+build/gds/cahlux.gds: $(wildcard layout/*.py)
 
 plots: $(LAYOUT)
 	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png

@@ -2,6 +2,7 @@
 
 import fcntl
 import os
+import re
 import subprocess
 import sys
 import time
@@ -55,6 +56,12 @@ def schedule(count, levels=LEVELS, settle=SETTLE_CYCLES):
     }
 
 
+def drawn_top():
+    """True where the sign-off netlist is the drawn top, extracted flat with its routes."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return re.search(r"^\.subckt\s+cahlux\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def top_cell():
     """The top subcircuit without its includes, whose blocks come from the sign-off netlist."""
     lines = (ROOT / "cells" / "cahlux.spice").read_text().splitlines()
@@ -73,11 +80,13 @@ def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
 
 def deck(code, count, levels, name, settle=SETTLE_CYCLES):
     stop = FIRST_EDGE + len(levels) * (settle + count) * PERIOD + PERIOD
+    # The drawn top carries its own routes, so it gets no route estimates.
+    top, surroundings = ("", "dut.inc") if drawn_top() else (top_cell(), "whole_circuit.inc")
     return f"""whole-circuit run at code {code:04b}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-{top_cell()}
-.include {ROOT / 'benches' / 'whole_circuit.inc'}
+{top}
+.include {ROOT / 'benches' / surroundings}
 * KLU, as in pd_bias
 .options klu
 

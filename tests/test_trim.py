@@ -130,3 +130,31 @@ def test_ngspice_slots_hold_back_a_run_past_their_count(tmp_path, monkeypatch):
         assert not started.wait(1.5)
     assert started.wait(5)
     waiting.join()
+
+
+# DRAWN TOP
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path / "cells.spice"
+
+
+def test_leaf_netlists_get_the_top_and_the_route_estimates(netlist):
+    netlist.write_text(".subckt cahluxbias a b\n.ends\n.subckt comparator avdd vss inp inn clk outp outn\n.ends\n")
+    text = trim.deck(0, 40, trim.LEVELS, "leaves")
+    assert ".subckt cahlux avdd" in text
+    assert "whole_circuit.inc" in text and "dut.inc" not in text
+
+
+def test_the_drawn_top_gets_neither(netlist):
+    netlist.write_text("* flat\n.SUBCKT cahlux avdd dvdd vss clk vref ibias pd bs trim3 trim2 trim1 trim0\n.ends\n")
+    text = trim.deck(0, 40, trim.LEVELS, "top")
+    assert ".subckt cahlux avdd" not in text
+    assert "dut.inc" in text and "whole_circuit.inc" not in text
+
+
+def test_a_missing_netlist_fails(netlist):
+    with pytest.raises(FileNotFoundError):
+        trim.deck(0, 40, trim.LEVELS, "none")

@@ -134,6 +134,7 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(".subckt bias avdd vss ibias vbp vbpc vbn vbnc vth\n.ends\n")
     return tmp_path
 
 
