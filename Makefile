@@ -115,3 +115,25 @@ power-up-check: $(VENV)/stamp $(LAYOUT)
 .PHONY: sndr-grid
 sndr-grid: $(VENV)/stamp
 	PYTHONPATH=$(CURDIR) $(VPY) -m cahlux.gridcheck $(RUN)/model/tt $(RUN)/model/slow $(RUN)/model/fast
+
+# cost of a whole-circuit cycle: the drawn top's two 122-cycle runs on schematic leaves,
+# on extracted leaves and on the top extracted flat, one after another, once outside CI
+CYCLE_COST := build/cycle_cost
+CYCLES := 244
+
+.PHONY: cycle-cost
+cycle-cost: $(VENV)/stamp layout
+	rm -rf $(CYCLE_COST) && mkdir -p $(CYCLE_COST)
+	for corner in tt slow; do \
+	  for netlist in schematic extracted top; do \
+	    case $$netlist in \
+	      schematic) args="sweeps/cycle_cost.toml" ;; \
+	      extracted) args="sweeps/cycle_cost.toml -D leaves=build/gds/{cell}.gds" ;; \
+	      top) args="signoff/top.toml" ;; \
+	    esac; \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "$$netlist $$corner %e %U" -a -o $(CYCLE_COST)/times.txt \
+	      signoff sim $$args top --corner $$corner --out $(CYCLE_COST)/$${netlist}_$$corner > $(CYCLE_COST)/$${netlist}_$$corner.log 2>&1 || exit 1; \
+	    grep -h "full_scale_ua" $(CYCLE_COST)/$${netlist}_$$corner.log; \
+	  done; \
+	done
+	awk '{ printf "%-10s %-5s %7.1f s wall %7.1f CPU-s %.3f CPU-s a cycle\n", $$1, $$2, $$3, $$4, $$4 / $(CYCLES) }' $(CYCLE_COST)/times.txt

@@ -25,6 +25,8 @@ XCORE_ROUTES 0 sum out core_routes
 XPHASE_ROUTES 0 p1 p1b p2 p2b p1e p2e phase_routes
 XPLATE_ROUTES 0 ah ahb al alb plate_routes
 XDECISION_ROUTES 0 outp outn decision_routes
+XLOGIC_ROUTES 0 d tq3 tq2 tq1 tq0 logic_routes
+XBIAS_ROUTES 0 vth vbp vbpc vbn vbnc bias_routes
 
 * DATA
 * d changes 12 ns after each rising clock edge, a few ns after p1 rises at every corner, where

@@ -38,6 +38,7 @@ CPD pd 0 2p
 .include routes.inc
 XCORE_ROUTES 0 pd out core_routes
 XDECISION_ROUTES 0 outp outn decision_routes
+XBIAS_ROUTES 0 vth vbp vbpc vbn vbnc bias_routes
 
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vth bias
 XINT avdd dvdd 0 vref pd pd 0 out vbp vbpc vbn vbnc p1e p2e p1 p1b p2 p2b ah ahb al alb tq3 tq2 tq1 tq0 integrator

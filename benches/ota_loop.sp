@@ -50,6 +50,7 @@ cphotodiode pd vss 2p
 .include routes.inc
 XCORE_ROUTES vss pd out core_routes
 XDECISION_ROUTES vss outp outn decision_routes
+XBIAS_ROUTES vss vth vbp vbpc vbn vbnc bias_routes
 
 * LOOP BREAK AND DC SERVO
 * The summing node holds only capacitors at DC, so a 1 GH inductor with a level
