@@ -69,11 +69,20 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_h
 CROSSING_BENCHES := ota_loop dac_settle dac_packet comparator modulator_dc power_up
 
 .PHONY: crossings
-crossings: $(VENV)/stamp $(LAYOUT)
+crossings: $(VENV)/stamp layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 7 -n 2 sh -c \
 	  'signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; grep -h "^$$0 " build/crossings/$$0_$$1.log'
+
+# every row of the whole-circuit configuration with every leaf drawn and extracted, at the
+# three corners, once outside CI; the sign-off verdict and table land in build/extracted_rows
+EXTRACTED_ROWS := build/extracted_rows
+
+.PHONY: extracted
+extracted: $(VENV)/stamp layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cahlux.toml -D 'leaves=build/gds/{cell}.gds' --out $(EXTRACTED_ROWS) \
+	  > $(EXTRACTED_ROWS).log 2>&1; status=$$?; tail -n 60 $(EXTRACTED_ROWS).log; exit $$status
 
 # decimator through the stock ORFS flow, timed at the slow and fast corners
 .PHONY: flow
@@ -117,7 +126,9 @@ sndr-grid: $(VENV)/stamp
 	PYTHONPATH=$(CURDIR) $(VPY) -m cahlux.gridcheck $(RUN)/model/tt $(RUN)/model/slow $(RUN)/model/fast
 
 # cost of a whole-circuit cycle: the drawn top's two 122-cycle runs on schematic leaves,
-# on extracted leaves and on the top extracted flat, one after another, once outside CI
+# on extracted leaves and on the top extracted flat, one after another, once outside CI.
+# The top's row holds at typical alone, so its slow run reports a miss and only a run
+# that prints no full scale fails the target.
 CYCLE_COST := build/cycle_cost
 CYCLES := 244
 
@@ -132,8 +143,8 @@ cycle-cost: $(VENV)/stamp layout
 	      top) args="signoff/top.toml" ;; \
 	    esac; \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "$$netlist $$corner %e %U" -a -o $(CYCLE_COST)/times.txt \
-	      signoff sim $$args top --corner $$corner --out $(CYCLE_COST)/$${netlist}_$$corner > $(CYCLE_COST)/$${netlist}_$$corner.log 2>&1 || exit 1; \
-	    grep -h "full_scale_ua" $(CYCLE_COST)/$${netlist}_$$corner.log; \
+	      signoff sim $$args top --corner $$corner --out $(CYCLE_COST)/$${netlist}_$$corner > $(CYCLE_COST)/$${netlist}_$$corner.log 2>&1; \
+	    grep -h "full_scale_ua" $(CYCLE_COST)/$${netlist}_$$corner.log || exit 1; \
 	  done; \
 	done
-	awk '{ printf "%-10s %-5s %7.1f s wall %7.1f CPU-s %.3f CPU-s a cycle\n", $$1, $$2, $$3, $$4, $$4 / $(CYCLES) }' $(CYCLE_COST)/times.txt
+	awk 'NF == 4 { printf "%-10s %-5s %7.1f s wall %7.1f CPU-s %.3f CPU-s a cycle\n", $$1, $$2, $$3, $$4, $$4 / $(CYCLES) }' $(CYCLE_COST)/times.txt
