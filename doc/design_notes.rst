@@ -114,6 +114,43 @@ Drawn core
   The fault now swaps ``vbpc`` and ``vbnc`` in the port list of the bias block,
   which stays schematic, and ``ota_dc_gain`` reads -94 dB at tt under it.
 
+Drawn leaves and top
+--------------------
+
+- **Bias units in another model bin.** The common-centroid row needs two
+  fingers of each PMOS bias unit, and 10 um fingers bin apart from the OTA
+  tail's 20 um fingers. The tail read 100.9 uA at tt on the extracted bias
+  block against 104.6 uA on the schematic. We kept the common centroid, since
+  the settling budget is built on 100 uA, and drew the units as two fingers in
+  the schematic too, which then reads 101.0 uA.
+- **Cascodes at half their width.** The bias block's first LVS run failed with
+  the cascodes at 20 um in place of 40 um, because the script took the total
+  width as the width a finger. It now passes 20 um a finger.
+- **Comparator offset over 1 mV.** A first comparator layout with one
+  ABBA row for the pair missed its +1 mV decisions at tt. dn carried 3.38 fF
+  of wiring against 3.19 fF on dp, and about 1% of imbalance there is 0.5 mV
+  of offset. The comparator is now drawn as two exact mirror halves about its
+  axis (dn 3.43 fF, dp 3.50 fF, outn 3.83 fF, outp 3.79 fF), and its +1 mV and
+  -1 mV cycles resolve within 5% of each other.
+- **Mirrored half on the wrong fingers.** Reversing the finger list to draw
+  the comparator's east half made its gate bars span the wrong fingers (li1,
+  contact and met1 spacing errors and unmatched gate nets). The half keeps the
+  drawing order and maps its indices instead.
+- **Via left out without a word.** A 0.30 um met2 track has no room for a via
+  with its 0.085 um enclosure, and ``cuts()`` then places none, which showed
+  only as an LVS open. The comparator's local via helper raises when nothing
+  fits, and its tracks are 0.32 um.
+- **Latch outputs unequal.** q carried 0.78 fF more wiring than qb, because
+  the bitstream driver's gate strip ran the whole channel. It stops at the q
+  track, which leaves 0.57 fF, the driver's own gate.
+- **Gate contacts too close for separate npc.** The NOR pair's gate contacts
+  in the clock generator sit closer than the npc spacing, so one npc strip
+  runs along the whole contact band.
+- **Resolve time doubles at slow when drawn.** Not a failure, but the largest
+  move of a row: the drawn comparator resolves 1 mV in 5.7 ns at slow against
+  2.5 ns on the schematic, with the wiring of its regeneration nodes. The
+  limit is 10 ns.
+
 Real-number model
 -----------------
 
