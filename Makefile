@@ -29,8 +29,9 @@ build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/stamp
 
 build/gds/cahlux.gds: $(wildcard layout/*.py)
 
-plots: $(LAYOUT)
+plots: $(DRAWN)
 	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png
+	$(VPY) tools/plot_layout.py build/gds/cahlux.gds cahlux doc/cahlux_layout.png
 
 # datasheet curves from the last `signoff run signoff/cahlux.toml` in build/signoff
 RUN := build/signoff/cahlux/spec

@@ -436,3 +436,33 @@ CI time
   average, so the wall time follows the CPU time, and the faults add 56 s
   after it. ``sum_offset`` costs about 600 time points a cycle at reltol 1e-4,
   which it needs (see its note), so its 30 samples take about 400 CPU-s.
+
+  With every leaf drawn, clean-clone commit 9a7f27e took 570 s and 64
+  CPU-minutes, longest run the ``model`` bench at slow, 321 s. It adds the
+  flat top's bench (244 cycles at tt, 144 s) and the five leaf configurations
+  beside the whole circuit, and keeps the leaves' schematics in the corner
+  benches because an extracted cycle costs 1.11 to 1.23 times more
+  (``make cycle-cost``).
+
+Drawn routes
+------------
+
+- **The drawn routes moved the model's agreement.** With the route loads of
+  the drawn top in place of the estimates, ``model_agreement`` at fast rose
+  from 0.20% FS (the earlier clean-clone run) to 0.43% FS against a limit of
+  0.5%, in clean-clone commit 9a7f27e. The cause is the integrating
+  capacitance that ``dac_settle`` reads from the light step over two cycles.
+  It read 3.526 pF at fast with every new route, against 3.537 pF in two runs
+  of the model bench at fast that took only half of the change each (the old
+  phase, plate and decision values with the new bias and logic routes read
+  0.12% FS, and the new values without the bias and logic routes read
+  0.14% FS). A 0.3% move of that reading is 0.17 mV of the 57 mV light step,
+  and the predicted full scale follows it (5.291 against 5.318 uA fitted).
+  The row is met. The two-cycle light step is the weak point of the model's
+  full scale and is not changed here. With every leaf extracted
+  (``make extracted``) the row reads 0.14% FS at fast.
+- **The drawn clock lines are lighter than estimated.** p1e and p2e carry
+  8.2 and 5.4 fF of route against 20 fF estimated, and p1 46 fF against 30 fF.
+  The shortest gap at fast fell from 2.30 to 2.28 ns on the schematic leaves.
+  The SNDR row's lowest point rose from 58.9 dB (tt) to 59.5 dB (fast) with
+  the model parameters that the new block runs gave.

@@ -265,8 +265,10 @@ four-channel front end, which is not built yet, and are listed for it.
        drawn, leaf configurations side by side, the four-channel top in place
        of the single-channel top, the switch sequence in CI at M = 1 and
        typical only.
-     - planned with the drawn leaves and the four-channel front end; the cycle
-       table counts today's benches
+     - ``make cycle-cost``: an all-extracted cycle costs 1.11 to 1.23 times
+       the schematic leaves' and the flat top 1.09 to 1.15 times. The leaf
+       configurations and the top run side by side in CI. The four-channel
+       front end is not built yet
    * - The top's LVS would fail on the route estimates held in the cells
        (``cw_pad``, ``cw_comparator`` and twelve more in the clock generator,
        DAC driver and comparator).
@@ -366,14 +368,23 @@ plan review.
    * - 31. The route estimates hold no coupling to the summing node or the
        integrator output.
      - serious
-     - The routes' capacitances from the drawn top's extraction.
-     - planned for the drawn top
+     - ``tools/route_loads.py`` writes ``benches/routes.inc`` from the drawn
+       top extracted flat less each leaf extracted alone, to ground and as
+       coupling to the summing node and the output. No phase line couples
+       0.05 fF or more to either. The couplings kept are ``vth`` to the output
+       (2.37 fF) and to the summing node (1.20 fF), and the summing node to
+       the output across the routes (0.62 fF).
+     - every bench that places the route groups; tests of the route reading
    * - 32. At 1.5 times the cost a cycle the whole-circuit cycles alone pass
        240 CPU-minutes on the slowest machine.
      - serious
      - An extracted cycle is measured before the leaves go into the corner
-       benches.
-     - planned for the drawn leaves
+       benches. It costs 1.11 to 1.23 times a cycle on schematic leaves, and
+       CI is already over its wall-time budget, so the corner benches keep
+       the leaves' schematics with the drawn routes. Each leaf's row runs
+       extracted in its own configuration and the flat top's row in CI.
+     - ``make cycle-cost``; ``make extracted`` (every row on every leaf
+       extracted, in the note on the extracted rows)
    * - 33. One record of ramp, lift from the floor and proof is about 400
        cycles, over 15 minutes there.
      - serious

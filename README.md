@@ -104,44 +104,43 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 ## Results
 
 Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
-ran it in a clean clone of commit 75a34ba with an empty HOME, at the three
+ran it in a clean clone of commit 9a7f27e with an empty HOME, at the three
 corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
 R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
 simulated as extracted from its drawn layout (capacitance only), and the other
-blocks as schematics. The estimated loads of the routes between the blocks
-(the pad route on the summing node, the output to the comparator, the phase
-lines, the plate-A controls and the comparator outputs) are placed by the
+blocks as schematics (see "What runs on what"). The loads of the routes
+between the blocks come from the drawn top's extraction and are placed by the
 benches from `benches/routes.inc`. The worst corner is given, with the
 typical value beside it.
 
 | row | limit | worst | at | typical |
 |---|---|---|---|---|
-| OTA DC gain over the used output range, widened by the comparator's offset | at least 60 dB | 63.0 dB | fast | 69.4 dB |
-| phase margin, integrating phase | at least 60 deg | 72.7 deg | fast | 74.3 deg |
-| phase margin, sampling phase | at least 45 deg | 51.0 deg | slow | 55.5 deg |
-| packet settling to 0.1% | at most 80 ns | 37.2 ns | slow | 35.9 ns |
-| comparator, 1 mV resolved (schematic) | at most 10 ns | 2.47 ns | slow | 0.79 ns |
-| DC linearity, five levels, code 0000 | at most 1% FS | 0.020% FS | fast | 0.003% FS |
+| OTA DC gain over the used output range, widened by the comparator's offset | at least 60 dB | 63.0 dB | fast | 69.5 dB |
+| phase margin, integrating phase | at least 60 deg | 72.3 deg | fast | 73.9 deg |
+| phase margin, sampling phase | at least 45 deg | 50.0 deg | slow | 54.6 deg |
+| packet settling to 0.1% | at most 80 ns | 37.6 ns | slow | 36.1 ns |
+| comparator, 1 mV resolved (schematic) | at most 10 ns | 2.36 ns | slow | 0.77 ns |
+| DC linearity, five levels, code 0000 | at most 1% FS | 0.013% FS | slow | 0.008% FS |
 | full scale at typical, code 0000 | 5.82 to 6.18 uA | | | 6.09 uA |
 | input range, code 0000 | at least 5.1 uA | 5.27 uA | fast | 6.03 uA |
 | trimmed full scale, lowest (project row) | 5.22 to 5.38 uA | 5.25 uA | slow | 5.26 uA |
 | trimmed full scale, highest (project row) | 5.22 to 5.38 uA | 5.32 uA | fast | 5.26 uA |
-| trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.20 uA |
-| photodiode node, five mismatch samples | at most 20 mV | 7.15 mV | tt sample 2 | |
-| photodiode node, every corner (project row) | at most 20 mV | 7.95 mV | fast | 7.14 mV |
-| ones-density in the dark, five samples (project row) | at least 0.25% | 1.03% | tt sample 3 | |
-| ones-density in the dark, every corner (project row) | at least 0.25% | 0.90% | slow | 1.02% |
-| ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.55% | tt | 0.99% mean, 0.15% sigma |
-| analog supply current | at most 1.0 mA | | | 0.225 mA |
-| start-up after the supply ramp, bound over the states the ramp can leave | at most 100 us | 55.6 us | slow | 48.1 us |
-| non-overlap gaps (project rows) | 2 to 6 ns | 2.30 to 4.57 ns | fast, slow | 2.96 to 3.01 ns |
-| early-phase order margin (project row) | at least 0.2 ns | 0.41 ns | fast | 0.53 ns |
-| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.36 ns | slow | 0.30 ns |
-| lowest plate-B voltage (project row) | at least -300 mV | -30 mV | fast | -24 mV |
-| input noise (stretch, estimate) | at most 0.5 nA rms | 0.091 nA | fast | 0.087 nA |
-| settling at 10 MHz (stretch) | at most 40 ns | 37.2 ns | slow | 35.9 ns |
-| SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 64 phases (model) | at least 58 dB | 58.9 dB | tt | 58.9 dB |
-| model against transistors, five DC levels | at most 0.5% FS | 0.20% FS | tt | 0.20% FS |
+| trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.19 uA |
+| photodiode node, five mismatch samples | at most 20 mV | 7.27 mV | tt sample 2 | |
+| photodiode node, every corner (project row) | at most 20 mV | 8.13 mV | fast | 7.23 mV |
+| ones-density in the dark, five samples (project row) | at least 0.25% | 0.98% | tt sample 2 | |
+| ones-density in the dark, every corner (project row) | at least 0.25% | 0.96% | fast | 1.05% |
+| ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.54% | tt | |
+| analog supply current | at most 1.0 mA | | | 0.220 mA |
+| start-up after the supply ramp, bound over the states the ramp can leave | at most 100 us | 52.8 us | slow | 46.9 us |
+| non-overlap gaps (project rows) | 2 to 6 ns | 2.28 to 4.56 ns | fast, slow | 2.93 to 3.01 ns |
+| early-phase order margin (project row) | at least 0.2 ns | 0.40 ns | fast | 0.52 ns |
+| phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.33 ns | slow | 0.28 ns |
+| lowest plate-B voltage (project row) | at least -300 mV | -32 mV | fast | -27 mV |
+| input noise (stretch, estimate) | at most 0.5 nA rms | 0.092 nA | fast | 0.088 nA |
+| settling at 10 MHz (stretch) | at most 40 ns | 37.6 ns | slow | 36.1 ns |
+| SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 64 phases (model) | at least 58 dB | 59.5 dB | fast | 59.5 dB |
+| model against transistors, five DC levels | at most 0.5% FS | 0.43% FS | fast | 0.07% FS |
 | decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
 | decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
 | decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
@@ -161,8 +160,10 @@ every run is the extracted netlist, which each run folder's `cells.spice`
 opens with "integrator, extracted by Magic". The drawn core passes Magic DRC,
 the kit's KLayout deck and netgen LVS in `signoff run signoff/integrator.toml`,
 whose own row holds the OTA gain of the extracted core with the bias block and
-comparator as load. The comparator, latch, clock generator
-and DAC driver are not drawn, so their rows come from their schematics.
+comparator as load. The other five blocks are drawn too, but the rows of this
+table use their schematics, with the routes of the drawn top. Each leaf's own
+row on its extracted netlist is in "Drawn blocks", and every row with every
+leaf extracted is in the note on the extracted rows.
 
 The input noise is an estimate, because ngspice has no periodic noise analysis.
 With the integrator held in phase 2, `.noise` gives the OTA noise in the band
@@ -218,23 +219,105 @@ drawn 0.5 um wide (about 70% of the packet is left unsettled, and
 `dac_settling` reads 95.9 ns at tt; the same run gives the model its
 parameters, so the fault moves the model too), the decimator's registers one
 bit short (caught by
-`decimator_bench`), and the core's output via left out (caught by LVS in
-`signoff/integrator.toml`).
+`decimator_bench`), the core's output via left out (caught by LVS in
+`signoff/integrator.toml`), and the top's via from the threshold route onto the
+comparator's input left out (caught by LVS in `signoff/top.toml`).
 
-## Drawn core
+## Drawn blocks
 
-The integrator core (OTA, Cint, Cdac with its trim squares, Cped and every DAC
-and trim switch) is drawn by the gdstk scripts in `layout/`. `make layout`
-writes `build/gds/integrator.gds`, and `make plots` draws
-`doc/integrator_layout.png` from it. The OTA input pair is interdigitated
-ABBAABBA with end dummies in its own n-well tied to the tail, and the sinks,
-sources and cascodes are placed as matched pairs. Cint and the three Cdac
-units share a 7 by 7 array of 9.85 um units with a common centroid and a ring
-of dummy units, and the base square, the trim squares and Cped sit in a row
-below it, mirrored about its axis. The DAC switches sit under the array and
-the OTA above it. The core is 104 by 257 um.
+Every block is drawn by a short gdstk script in `layout/`, and the top
+`layout/cahlux.py` places the six and draws the routes between them by
+coordinates. `make layout` writes each block's GDS and the top's into
+`build/gds`, and `make plots` draws `doc/integrator_layout.png` and
+`doc/cahlux_layout.png`. Each block has a configuration of its own in
+`signoff/` with one row on the block alone, simulated extracted (capacitance
+only), and passes Magic DRC, the kit's KLayout deck and netgen LVS. The figures
+below come from `.ci/run` in a clean clone of commit 9a7f27e with an empty
+HOME.
 
-![integrator layout](doc/integrator_layout.png)
+| block | size | area | wiring | matching | its own row | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| `integrator` | 104.2 x 257.3 um | 26793 um2 | 1160 fF | pair ABBAABBA with dummies, common-centroid capacitor array with a dummy ring | OTA DC gain, at least 60 dB | 69.5 dB | 72.9 dB | 63.0 dB |
+| `bias` | 65.4 x 114.1 um | 7469 um2 | 319 fF | master and copies ABCDDCBA with dummies, PMOS units ABCDDCBA, cascodes in one row | vth, 0.72 to 0.78 V | 0.751 V | 0.777 V | 0.724 V |
+| | | | | | OTA tail current, 90 to 110 uA | 100.9 uA | 97.1 uA | 103.6 uA |
+| `comparator` | 12.0 x 14.0 um | 168 um2 | 29 fF | pair AABBBBAA with dummies, halves mirrored about the axis | 1 mV resolved, at most 10 ns | 1.18 ns | 5.54 ns | 0.70 ns |
+| `srlatch` | 14.5 x 8.5 um | 123 um2 | 25 fF | set and reset halves mirrored | bitstream edge, at most 2 ns | 0.19 ns | 0.20 ns | 0.15 ns |
+| `clockgen` | 78.3 x 10.2 um | 799 um2 | 121 fF | phase-2 half drawn once and mirrored for phase 1 | shortest gap, at least 2 ns | 3.21 ns | 4.75 ns | 2.43 ns |
+| | | | | | longest gap, at most 6 ns | 3.34 ns | 4.98 ns | 2.47 ns |
+| `dacdrive` | 88.5 x 16.0 um | 1419 um2 | 195 fF | both driver pairs alike | plate-A edge, at most 2 ns | 0.20 ns | 0.27 ns | 0.18 ns |
+| `cahlux` (top) | 249.0 x 324.0 um | 80676 um2 | 2274 fF | | conversion gain at tt, 5.82 to 6.18 uA | 6.094 uA | | |
+
+The bias units are drawn as two 10 um fingers for their common-centroid row,
+and the schematic says the same. That finger width bins apart from the OTA
+tail's 20 um fingers, which sets the tail 3.5% lower than one 20 um finger a
+unit did (100.9 uA at tt against 104.6 uA). The drawn
+comparator resolves 1 mV in 5.5 ns at slow against 2.4 ns on the schematic,
+because of the wiring on its regeneration nodes.
+
+The integrator sits at the origin with its controls along its south edge. The
+DAC driver and the clock generator are stacked under it, both flipped so that
+their outputs face north, each with a routing channel above it. The bias block
+is west of the OTA, where the OTA's bias inputs leave the core. The comparator
+and the latch are east of the OTA, beside the output riser. The routes run
+north-south on met3 and east-west on met4 over the leaves, which use met2 and
+below (the bias block's capacitors and the core excepted), and the script stops
+on two nets that come closer than the spacing rule. The phase lines stay
+south and east of the core, so none crosses the summing node or the output and
+no shield was needed. The summing node leaves the OTA's gate on the west and
+joins the array's summing-node strap, and the output leaves its riser east
+under the OTA into the comparator. `signoff/top.toml` extracts the top flat and
+matches it against `cells/cahlux.spice` (245 devices after parallel devices
+merge), and its row runs the whole circuit at the two end levels on that
+netlist with no route estimates.
+
+![cahlux layout](doc/cahlux_layout.png)
+
+### Routes
+
+`benches/routes.inc` is written by `tools/route_loads.py` from the top
+extracted flat less each leaf extracted alone. Each route is a capacitance to
+ground, and where it is 0.05 fF or more, a coupling to the summing node or the
+output. The benches place the groups on the nets they have. The summing
+node's route to the photodiode pad lies outside the IP and stays an estimate
+of 0.1 pF.
+
+| route | drawn | estimate before |
+|---|---|---|
+| `p1` | 45.9 fF | 30 fF |
+| `p1b`, `p2b` | 12.1 fF, 9.8 fF | 15 fF each |
+| `p2` | 26.1 fF | 25 fF |
+| `p1e`, `p2e` | 8.2 fF, 5.4 fF | 20 fF each |
+| `ah`, `ahb`, `al`, `alb` | 11.1, 13.0, 11.1, 8.9 fF | 10, 20, 10, 10 fF |
+| `outp`, `outn` | 1.3 fF, 1.2 fF | 2 fF each |
+| `d` | 42.9 fF | none |
+| `tq3` to `tq0` | 3.1, 2.0, 5.2, 4.4 fF | none |
+| `vth` | 17.9 fF, with 2.37 fF to `out` and 1.20 fF to `pd` | none |
+| `vbp`, `vbpc`, `vbn`, `vbnc` | 23.0, 27.8, 24.9, 18.2 fF | none |
+| `pd` (summing node) | 7.1 fF, with 0.62 fF to `out`, and the pad estimate | 0.1 pF pad estimate |
+| `out` | 1.8 fF | 50 fF |
+
+No phase line or plate-A control couples 0.05 fF or more to the summing node
+or the output.
+
+### What runs on what
+
+A whole-circuit cycle with every leaf extracted costs 1.11 to 1.23 times a
+cycle on the leaves' schematics, and CI is already over its wall-time budget
+(see below), so CI's whole-circuit and block benches keep the leaves as
+schematics with the drawn routes. The core is extracted in every bench. Each
+leaf's own row runs on its extracted netlist, and the top's row on the top
+extracted flat. `make extracted` runs every row of `signoff/cahlux.toml` at the
+three corners with every leaf extracted. All 32 rows were met there, and its
+figures are in the note on the extracted rows in `doc/`.
+
+`make cycle-cost` times the top's bench (two runs of 122 cycles side by side)
+one run at a time on this machine, on commit 7283be1:
+
+| netlist | tt | slow |
+|---|---|---|
+| core extracted, leaves schematic | 0.365 CPU-s a cycle | 0.450 CPU-s a cycle |
+| core and leaves extracted | 0.450 CPU-s a cycle | 0.499 CPU-s a cycle |
+| top extracted flat | 0.418 CPU-s a cycle | 0.492 CPU-s a cycle |
 
 ## Use
 
@@ -256,7 +339,7 @@ make test       # tests of the measurement code
 `make convert` builds the core's layout, then prints the ones-density of each
 level, counted with the residual integrator charge, and the best-fit full
 scale, range and linearity. The run is kept in `build/convert`. `make test`
-runs 173 tests and one listed miss: the ideal first-order loop under the
+runs 186 tests and one listed miss: the ideal first-order loop under the
 conditions of the column-level paper ("A Prototype CMOS Image Sensor with a
 Column-Level Modulation Architecture", section on the SQNR of the first-order
 1-bit modulator) averages 48.4 dB over 32 tone phases, 3.8 dB under the
@@ -273,29 +356,32 @@ trip point at each corner, `make trim-count` runs the trim search from bit count
 holds the start-up bound against one full record at slow and runs it under
 KLU, `make sndr-grid` reads the SNDR window on twice the model bench's grid, and
 `make datasheet` redraws the transfer and spectrum
-plots from the last `signoff run signoff/cahlux.toml`. CI runs `.ci/run`, which runs the
-tests, builds the layout, then `signoff run signoff/integrator.toml` (DRC, LVS
-and the core's own row) beside `signoff run signoff/cahlux.toml`, and prints
-the longest run of each bench, the pending list, and its own wall and CPU
-time.
+plots from the last `signoff run signoff/cahlux.toml`. `make extracted` runs every
+row of the whole circuit with every leaf extracted, and `make cycle-cost` times
+a whole-circuit cycle on schematic leaves, extracted leaves and the flat top.
+CI runs `.ci/run`, which builds the layout, then runs the tests and the
+configurations of the drawn blocks (`integrator`, `bias`, `comparator`,
+`srlatch`, `clockgen`, `dacdrive` and `top`, each with DRC, LVS and its own
+rows) beside `signoff run signoff/cahlux.toml`, and prints the longest run of
+each bench, the pending list, and its own wall and CPU time.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a block, devices only: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
-| `benches/` | ngspice testbenches, one a row group, the whole-circuit sources in `whole_circuit.inc` and the route estimates between the blocks in `routes.inc` |
+| `benches/` | ngspice testbenches, one a row group or a block, the whole-circuit sources in `dut.inc`, with the route loads added in `whole_circuit.inc`, and the route loads between the blocks in `routes.inc` (generated) |
 | `cahlux/` | measurement code that the benches call after each run, the DC transfer bench, the trim search and its bit-count reading, the model bench, the offset bench's reading, the spectrum and SNDR code and the model's sweep of full scale |
 | `model/` | real-number SystemVerilog model of the modulator and its tone testbench |
 | `rtl/` | the sinc-squared decimator |
 | `flow/` | the decimator's stock ORFS configuration, constraints and flow script |
-| `layout/` | gdstk scripts of the drawn core: `devices` (MOS, taps, vias), `ota`, `capacitors`, `switches` and the top `integrator` |
-| `signoff/` | the sign-off configurations of the whole circuit and the drawn core, the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossings, the comparator's offset spread and the trim from bit counts |
+| `layout/` | gdstk scripts: `devices` (MOS, taps, vias), the core (`ota`, `capacitors`, `switches`, `integrator`), the leaves (`bias`, `comparator`, `srlatch`, `clockgen`, `dacdrive`) and the top `cahlux` |
+| `signoff/` | the sign-off configurations of the whole circuit, each drawn block and the top, the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI: crossings, the comparator's offset spread, the trim from bit counts, the start-up check and the cost of a cycle |
 | `tables/` | generated sizing tables |
 | `tests/` | tests of the measurement code, the bitstream cases they read in `tests/cases/` (written by `make_cases.py`, listed with their expected figures in `cases.toml`), figures typed in from a reference paper in `tests/fixtures/`, and planted faults in `tests/faults/` |
-| `tools/` | generators of the sizing tables and of the plots in `doc/` |
-| `doc/` | datasheet, design review, design notes, the notes of the crossing, offset and trim-count runs, and the plots |
+| `tools/` | generators of the sizing tables, the plots in `doc/` and the route loads, and CI's run-time reading |
+| `doc/` | datasheet, design review, design notes, the notes of the crossing, offset, trim-count and extracted-row runs, and the plots |
 
 ## Benches and run time
 
@@ -312,29 +398,30 @@ decks keep two of the eight cores.
 
 | bench | cycles a run | runs | cycles in all | longest run |
 |---|---|---|---|---|
-| `modulator_dc` | 244, 244 and 122 side by side | 3 corners | 1830 | 225 s (fast) |
-| `pd_bias` | 60 | 3 corners and 5 samples at tt | 480 | 54 s |
-| `power_up` | 171 beside 133 | 3 corners | 912 | 297 s (slow) |
-| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 201 s (slow) |
-| `model` | 110 | 3 corners | 330 | 317 s (slow) |
-| whole circuit | | | 4152 in the run below | |
-| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 14 s |
+| `modulator_dc` | 244, 244 and 122 side by side | 3 corners | 1830 | 287 s (fast) |
+| `pd_bias` | 60 | 3 corners and 5 samples at tt | 480 | 53 s |
+| `power_up` | 171 beside 133 | 3 corners | 912 | 302 s (slow) |
+| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 163 s (tt) |
+| `model` | 110 | 3 corners | 330 | 321 s (slow) |
+| `top` (drawn top, flat) | 122 beside 122 | tt | 244 | 144 s |
+| whole circuit | | | 4396 in the run below | |
+| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 12 s |
 
-The longest runs come from `.ci/run` in a clean clone of commit 75a34ba with an
+The longest runs come from `.ci/run` in a clean clone of commit 9a7f27e with an
 empty HOME, beside the other runs, and include the time that a command bench
-waited for an ngspice slot. That run took 552 s of wall time and 3671 s
-(61 CPU-minutes) of CPU on this 8-core machine, and ended SIGNOFF PASS for
-both configurations. The budget is 30 minutes and 240 CPU-minutes on the
-slowest machine of this kind, with every bench under half of its 30-minute
-time-out, judged here at 3.5 times a run. At 3.5 times, the CPU time (214
-CPU-minutes) is met, but the wall time (32.2 minutes) and the longest bench
-(the `model` bench at slow, 18.5 minutes) are not. The budget is listed in
-`signoff/pending`, with the three runs that tried to meet it in the CI-time
-note of the design notes. A second clean-clone run of the same code (commit
-4424ba6) took 606 s and 65 CPU-minutes, and a third (commit 983c752, whose
-only code change reads the same records more simply) 731 s and 80
-CPU-minutes, with the same figures. Runs of the same code here spread by over
-30%, and at 3.5 times the third is over the CPU budget too.
+waited for an ngspice slot. That run took 570 s of wall time and 3885 s
+(64 CPU-minutes) of CPU on this 8-core machine, and ended SIGNOFF PASS for
+all eight configurations (the whole circuit, the core, the five leaves and the
+top). The leaves' and the top's configurations run beside the whole circuit.
+The budget is 30 minutes and 240 CPU-minutes on the slowest machine of this
+kind, with every bench under half of its 30-minute time-out, judged here at
+3.5 times a run. At 3.5 times, the CPU time (227 CPU-minutes) is met, but the
+wall time (33.3 minutes) and the longest bench (the `model` bench at slow,
+18.7 minutes) are not. The budget is listed in `signoff/pending`, with the
+three runs that tried to meet it in the CI-time note of the design notes.
+Before the leaves were drawn, clean-clone runs of one commit here took 552 to
+731 s and 61 to 80 CPU-minutes with the same figures, so runs of the same code
+spread by over 30%.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
