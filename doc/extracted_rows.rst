@@ -132,9 +132,23 @@ five samples), 0.931% for ``dark_regulation`` and 0.625% for
 ``dark_offset_3sigma`` (mean less three sigma of 30 samples). The decimator's
 rows do not depend on the leaves and read as in CI.
 
-The largest move against CI's schematic leaves is the comparator's resolve
-time at slow, 6.45 ns against 2.47 ns, from the wiring of its regeneration
-nodes. Every other row moved by less than a tenth of its margin.
+Against CI's run on the schematic leaves (clean clone of commit 9a7f27e),
+these rows moved by more than a tenth of their margin:
+
+- ``comparator_resolve`` at slow, 6.45 ns against 2.36 ns, from the wiring of
+  the comparator's regeneration nodes.
+- The phase gaps and order margins, 0.1 to 0.4 ns longer at every corner
+  (shortest gap at fast 2.45 ns against 2.28 ns), from the drawn clock
+  generator's own wiring.
+- ``dac_settling`` and ``settling_10mhz`` at slow, 38.55 ns against 37.60 ns.
+- ``sndr``, 58.94 dB at fast against 59.49 dB, and ``model_agreement``,
+  0.137% FS at fast against 0.426% FS, with the model parameters of the
+  extracted block runs.
+- ``dark_regulation`` in its mismatch samples, since the extracted leaves
+  draw their mismatch on other devices than the schematics, so the samples
+  are other parts.
+
+Every other row moved by less than a tenth of its margin.
 
 The run ended SIGNOFF FAIL on one planted fault. ``bias_copy_narrow`` narrows a
 mirror copy in the bias block's schematic, and with the bias block extracted
