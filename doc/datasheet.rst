@@ -149,13 +149,13 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
 fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
 ``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
-commit 75a34ba, from the bench named in each row. The source
+commit 9a7f27e, from the bench named in each row. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
 schematic alone. The trimmed figures are at the code that the ``trim`` bench
 finds, 1000 at tt, 1110 at slow and 0000 at fast. The model's figures are at
-the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
+the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
    * - Packet-rate full scale
      - code 0000
      - 6.09
-     - 6.91
+     - 6.92
      - 5.32
      - uA
      - modulator_dc
@@ -186,9 +186,9 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - DC linearity, five levels
      - code 0000, at most 1%
-     - 0.003
-     - 0.011
-     - 0.020
+     - 0.008
+     - 0.013
+     - 0.006
      - % of 5 uA
      - modulator_dc
      - extracted core
@@ -210,7 +210,7 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - Trimmed input range
      - at least 5.1 uA
-     - 5.20
+     - 5.19
      - 5.18
      - 5.27
      - uA
@@ -218,47 +218,47 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - SNDR, -3 dBFS tone at 991.8 Hz
      - OSR 128, lowest over 5.22 to 5.38 uA, at least 58 dB
-     - 58.9
-     - 59.3
-     - 59.3
+     - 59.5
+     - 59.7
+     - 59.5
      - dB
      - model
      - model
    * - Model's trim code
      - from its predicted full scales
-     - 1001
-     - 1111
+     - 1000
+     - 1110
      - 0000
      -
      - model
      - model, dac_settle
    * - Model's predicted full scale
      - at its code
-     - 5.351
-     - 5.371
-     - 5.310
+     - 5.261
+     - 5.259
+     - 5.291
      - uA
      - model
      - dac_settle, extracted core
    * - Transistors' full scale at that code
      - fitted to five levels
-     - 5.365
-     - 5.370
-     - 5.316
+     - 5.257
+     - 5.248
+     - 5.318
      - uA
      - model
      - extracted core
    * - Model against transistors
      - five DC levels, the model's code, at most 0.5%
-     - 0.20
-     - 0.06
-     - 0.12
+     - 0.07
+     - 0.18
+     - 0.43
      - % of 5 uA
      - model
      - model and extracted core
    * - Ones-density with the light off, 30 samples
      - mean less three sigma, at least 0.25%
-     - 0.55
+     - 0.54
      -
      -
      - %
@@ -266,81 +266,81 @@ the code that it finds on its own predicted full scales, 1001, 1111 and 0000.
      - extracted core
    * - Ones-density with the light off
      - at least 0.25%
-     - 1.02
-     - 0.90
+     - 1.05
      - 0.98
+     - 0.96
      - %
      - pd_bias
      - extracted core
    * - Photodiode node from its bias
      - 0 and 5 uA, at most 20 mV
-     - 7.14
-     - 6.02
-     - 7.95
+     - 7.23
+     - 6.12
+     - 8.13
      - mV
      - pd_bias
      - extracted core
    * - Analog supply current
      - at most 1.0 mA at tt
+     - 0.220
+     - 0.212
      - 0.225
-     - 0.218
-     - 0.231
      - mA
      - pd_bias
      - extracted core
    * - Start-up after the supply ramp
      - bound over the ramp's states, at most 100 us
-     - 48.1
-     - 55.6
      - 46.9
+     - 52.8
+     - 47.5
      - us
      - power_up
      - extracted core
    * - OTA DC gain in the loop
      - output range widened by the comparator's offset, at least 60 dB
-     - 69.4
-     - 72.7
+     - 69.5
+     - 72.9
      - 63.0
      - dB
      - ota_loop
      - extracted core
    * - Phase margin, integrating phase
      - at least 60 deg
-     - 74.3
-     - 73.2
-     - 72.7
+     - 73.9
+     - 72.8
+     - 72.3
      - deg
      - ota_loop
      - extracted core
    * - Phase margin, sampling phase
      - at least 45 deg
-     - 55.6
-     - 51.0
-     - 57.0
+     - 54.6
+     - 50.0
+     - 56.1
      - deg
      - ota_loop
      - extracted core
    * - Packet settling to 0.1%
      - at most 80 ns
-     - 35.9
-     - 37.2
-     - 34.8
+     - 36.1
+     - 37.6
+     - 34.9
      - ns
      - dac_settle
      - extracted core
    * - Comparator, 1 mV resolved
      - at most 10 ns
-     - 0.79
-     - 2.47
-     - 0.50
+     - 0.77
+     - 2.36
+     - 0.45
      - ns
      - comparator
      - schematic
    * - Input noise, 10 Hz to 19.53 kHz
      - estimate
-     - 0.087
-     - 0.081
-     - 0.091
+     - 0.088
+     - 0.082
+     - 0.092
      - nA rms
      - noise
      - extracted core
@@ -490,12 +490,40 @@ no unknown output after reset.
 Layout
 ------
 
-.. image:: integrator_layout.png
+.. image:: cahlux_layout.png
+
+Every block is drawn, and the top is 249 by 324 um. The floorplan, north up:
+
+::
+
+                   +------------------------------+
+   supply trunks   |  vss avdd dvdd buses (met4)  |   supply trunks
+   (met3, west) -->+----------+   +-------+       |<-- (met3, east)
+                   |   bias   |   |  OTA  |  srlatch
+                   |  (vth    |   |       |  comparator
+                   |   MIMs)  |   +-------+       |
+                   |          |   | Cint, |       |
+                   |          |   | Cdac  |       |
+                   |          |   | array |       |
+                   |          |   +-------+       |
+                   |          |   |  DAC switches |
+                   |          |   +-------+------ | <-- channel B
+                   |       dacdrive (flipped)     |
+                   |                              | <-- channel A
+                   |       clockgen (flipped)     |
+                   +------------------------------+
 
 The integrator core (OTA, Cint, Cdac with its trim squares, Cped and every DAC
 switch) is 104 by 257 um. The OTA input pair is interdigitated ABBAABBA with
 end dummies in its own n-well tied to the tail. Cint and the Cdac units share
-a 7 by 7 common-centroid array of 9.85 um units ringed by dummies. The core
-passes Magic DRC, the kit's KLayout deck and netgen LVS in
-``signoff run signoff/integrator.toml``. The bias block, comparator, latch,
-clock generator and DAC driver are not drawn yet.
+a 7 by 7 common-centroid array of 9.85 um units ringed by dummies. The bias
+block's master and copies, and its PMOS units, each sit in one
+common-centroid row with dummies. The comparator's pair is common-centroid
+with dummies and its halves are mirror images, as are the latch's halves and
+the clock generator's phase paths. The phase lines run south and east of the
+core, and none crosses the summing node or the output. Each block passes Magic
+DRC, the kit's KLayout deck and netgen LVS in its own configuration, and the
+top passes them extracted flat against the top's schematic, where a via left
+out of the threshold route (a planted fault) fails its LVS. The rows of the
+table above use the leaves' schematics with the drawn routes, and every row
+with every leaf extracted is in the note on the extracted rows.

@@ -149,10 +149,10 @@ typical value beside it.
 The table follows the electrical characteristics of the datasheet, which gives
 every corner. The `trim` bench found 1000 at tt, 1110 at slow and 0000 at fast.
 The `model` bench, searching on the full scales that it predicts from
-`dac_settle`, found 1001, 1111 and 0000. Its predicted full scales at those
-codes were 5.351, 5.371 and 5.310 uA, against 5.365, 5.371 and 5.316 uA fitted
-to the transistors' five levels, and its predicted pedestals 60.6, 63.1 and
-51.8 nA against 62.3, 64.3 and 51.2 nA. The decimator rows come from its
+`dac_settle`, found the same codes. Its predicted full scales at those codes
+were 5.261, 5.259 and 5.291 uA, against 5.257, 5.248 and 5.318 uA fitted to
+the transistors' five levels, and its predicted pedestals 63.9, 69.5 and
+48.8 nA against 63.3, 69.5 and 49.9 nA. The decimator rows come from its
 Icarus testbench and from the routed block timed at the slow and fast
 corners. signoff's own table labels these rows "met on the schematic",
 because the blocks other than the core stay schematic. The integrator in
