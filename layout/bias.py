@@ -1,4 +1,4 @@
-from devices import (BAR, BAR_GAP, IMPLANT, LICON, MODELS, TAP, Mos, cuts, gate_bar, rect, snap, tap,
+from devices import (IMPLANT, LICON, MODELS, TAP, Mos, cuts, gate_bar, rect, snap, tap,
                      via, write_cell)
 
 # FLOORPLAN
@@ -56,19 +56,8 @@ def via1(cell, x0, y0, x1, y1):
 
 
 def li_bar(cell, spans, edge, side, reach=()):
-    """Gate bar on poly and li1 only, so that met1 strips can cross it; reach widens the li1 to those x."""
-    y = edge + BAR_GAP if side == "top" else edge - BAR_GAP - BAR
-    centres = [(x0 + x1) / 2 for x0, x1 in spans]
-    for x0, x1 in spans:
-        rect(cell, "poly", x0, edge, x1, y + BAR if side == "top" else y)
-    left = min(min(x0 for x0, _ in spans), centres[0] - LICON / 2 - 0.08)
-    right = max(max(x1 for _, x1 in spans), centres[-1] + LICON / 2 + 0.08)
-    rect(cell, "poly", left, y, right, y + BAR)
-    rect(cell, "npc", min(left, centres[0] - 0.185), y, max(right, centres[-1] + 0.185), y + BAR)
-    for centre in centres:
-        rect(cell, "licon", centre - LICON / 2, y + 0.1, centre + LICON / 2, y + 0.27)
-    xs = centres + list(reach)
-    return rect(cell, "li1", min(xs) - 0.165, y + 0.02, max(xs) + 0.165, y + 0.35)
+    """Gate bar on poly and li1 only, so that met1 strips can cross it."""
+    return gate_bar(cell, spans, edge, side, metal=False, reach=reach)
 
 
 def join(cell, device, column, bar, side):

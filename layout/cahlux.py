@@ -1,15 +1,10 @@
-import argparse
-import math
-import sys
-from pathlib import Path
-
 import gdstk
 
 from bias import draw_bias
 from clockgen import draw_clockgen
 from comparator import draw_comparator
 from dacdrive import draw_dacdrive
-from devices import PIN, TEXT, label, rect, snap, via
+from devices import PIN, label, rect, snap, via, write_top
 from integrator import draw_integrator
 from srlatch import draw_srlatch
 
@@ -330,22 +325,5 @@ def draw_cahlux(library):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/cahlux.gds")
-    args = parser.parse_args()
-
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = draw_cahlux(library)
-    names = [leaf.name for leaf in library.cells]
-    if len(names) != len(set(names)):
-        raise ValueError(f"two cells share a name: {sorted(names)}")
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"cahlux: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    write_top(draw_cahlux)

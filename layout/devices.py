@@ -1,3 +1,4 @@
+import argparse
 import math
 from pathlib import Path
 
@@ -128,8 +129,12 @@ def _gate_level(edge, side):
     return edge + BAR_GAP if side == "top" else edge - BAR_GAP - BAR
 
 
-def gate_bar(cell, spans, edge, side):
-    """Joins poly fingers (x0, x1) in a bar beside the diffusion edge, contacted over each finger, and returns its met1."""
+def gate_bar(cell, spans, edge, side, metal=True, reach=()):
+    """Joins poly fingers (x0, x1) in a bar beside the diffusion edge, contacted over each finger, and returns its met1.
+
+    With metal=False the bar stops at li1, so that met1 strips can cross it, and its li1 is
+    returned, widened to the x of reach.
+    """
     y = _gate_level(edge, side)
     centres = [(x0 + x1) / 2 for x0, x1 in spans]
     for x0, x1 in spans:
@@ -140,7 +145,11 @@ def gate_bar(cell, spans, edge, side):
     rect(cell, "npc", min(left, centres[0] - 0.185), y, max(right, centres[-1] + 0.185), y + BAR)
     for centre in centres:
         rect(cell, "licon", centre - LICON / 2, y + 0.1, centre + LICON / 2, y + 0.27)
-        rect(cell, "mcon", centre - LICON / 2, y + 0.1, centre + LICON / 2, y + 0.27)
+        if metal:
+            rect(cell, "mcon", centre - LICON / 2, y + 0.1, centre + LICON / 2, y + 0.27)
+    if not metal:
+        xs = centres + list(reach)
+        return rect(cell, "li1", min(xs) - 0.165, y + 0.02, max(xs) + 0.165, y + 0.35)
     rect(cell, "li1", centres[0] - 0.165, y + 0.02, centres[-1] + 0.165, y + 0.35)
     return rect(cell, "met1", centres[0] - 0.165, y + 0.02, centres[-1] + 0.165, y + 0.35)
 
@@ -232,3 +241,22 @@ def write_cell(draw):
     library.write_gds(out)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, written to {out}")
+
+
+def write_top(draw):
+    """Draws a cell that labels its own ports, with every cell below it, and writes the
+    library to --out (build/gds/NAME.gds by default)."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out")
+    args = parser.parse_args()
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = draw(library)
+    names = [each.name for each in library.cells]
+    if len(names) != len(set(names)):
+        raise ValueError(f"two cells share a name: {sorted(names)}")
+    out = Path(args.out) if args.out else Path(__file__).resolve().parent.parent / "build" / "gds" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")

@@ -1,11 +1,7 @@
-import argparse
-import sys
-from pathlib import Path
-
 import gdstk
 
 from capacitors import draw_capacitors
-from devices import label, rect, snap, via
+from devices import label, rect, snap, via, write_top
 from ota import draw_ota
 from switches import draw_switches
 
@@ -132,19 +128,5 @@ def draw_integrator(library):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/integrator.gds")
-    args = parser.parse_args()
-
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = draw_integrator(library)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"integrator: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    write_top(draw_integrator)
