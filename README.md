@@ -407,6 +407,11 @@ decks keep two of the eight cores.
 | whole circuit | | | 4396 in the run below | |
 | `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 12 s |
 
+One run at a time (`make cycle-cost`, commit 7283be1), a whole-circuit cycle
+costs 0.365 CPU-s at tt and 0.450 CPU-s at slow with the leaves as schematics,
+0.450 and 0.499 CPU-s with every leaf extracted, and 0.418 and 0.492 CPU-s on
+the top extracted flat.
+
 The longest runs come from `.ci/run` in a clean clone of commit 9a7f27e with an
 empty HOME, beside the other runs, and include the time that a command bench
 waited for an ngspice slot. That run took 570 s of wall time and 3885 s
