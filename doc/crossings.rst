@@ -6,9 +6,8 @@ capacitance, and fast transistors with the high supply, hot and low
 capacitance. We ran the block benches and two whole-circuit benches once more at
 the crossings of those ranges, outside CI, with ``make crossings``
 (configuration ``sweeps/crossings.toml``). The figures of the results table
-come from that run with the integrator core extracted from its layout and the
-other blocks as schematics. The comparator has no layout, so its figure is a
-schematic one.
+come from that run on commit 9da3a9b with every block drawn and extracted from
+its layout (capacitance only) and the route loads of the drawn top.
 
 .. list-table::
    :header-rows: 1
@@ -53,22 +52,22 @@ Results
      - ``ff_passives_high``
    * - OTA DC gain (dB)
      - at least 60
-     - 73.7
-     - 66.7
-     - 73.5
-     - 66.9
+     - 73.1
+     - 62.7
+     - 72.9
+     - 63.0
    * - phase margin, integrating (deg)
      - at least 60
-     - 73.5
-     - 73.2
-     - 70.3
-     - 76.1
+     - 73.0
+     - 72.8
+     - 69.8
+     - 75.8
    * - phase margin, sampling (deg)
      - at least 45
-     - 50.5
-     - 57.3
-     - 52.0
-     - 56.4
+     - 49.6
+     - 56.5
+     - 51.0
+     - 55.6
    * - vth (V)
      -
      - 0.781
@@ -77,45 +76,45 @@ Results
      - 0.724
    * - packet settling (ns)
      - at most 80
-     - 34.1
-     - 36.9
-     - 31.6
-     - 40.8
+     - 35.0
+     - 38.0
+     - 32.7
+     - 41.7
    * - lowest plate B in the settling bench (mV)
      -
-     - -20
+     - -32
      - -25
-     - -23
+     - -22
      - -31
    * - shortest non-overlap gap (ns)
      - at least 2
-     - 3.12
-     - 2.83
-     - 4.41
-     - 2.30
+     - 3.35
+     - 3.04
+     - 4.79
+     - 2.45
    * - longest non-overlap gap (ns)
      - at most 6
-     - 3.21
-     - 2.85
-     - 4.57
-     - 2.31
+     - 3.48
+     - 3.11
+     - 4.99
+     - 2.50
    * - early-phase order margin (ns)
      - at least 0.2
-     - 0.55
-     - 0.51
-     - 0.80
-     - 0.41
+     - 0.62
+     - 0.58
+     - 0.91
+     - 0.45
    * - worst phase edge (ns)
      - at most 2
-     - 0.29
-     - 0.32
      - 0.35
-     - 0.25
+     - 0.37
+     - 0.52
+     - 0.31
    * - lowest plate B over packets and zeros (mV)
      - at least -300
+     - -27
      - -25
-     - -25
-     - -21
+     - -22
      - -31
    * - pedestal (% of a packet)
      -
@@ -125,16 +124,16 @@ Results
      - 1.08
    * - comparator resolve (ns)
      - at most 10
-     - 1.80
-     - 0.57
-     - 2.48
-     - 0.50
+     - 4.84
+     - 0.98
+     - 6.45
+     - 0.85
    * - DC linearity, code 0000 (% FS)
      - at most 1
-     - 0.006
-     - 0.009
-     - 0.012
-     - 0.027
+     - 0.008
+     - 0.008
+     - 0.044
+     - 0.007
    * - full scale, code 0000 (uA)
      -
      - 6.92
@@ -145,25 +144,35 @@ Results
      - at least 5.1
      - 6.85
      - 5.27
-     - 5.27
-     - 6.86
-   * - start-up (us)
+     - 5.26
+     - 6.87
+   * - start-up bound (us)
      - at most 100
+     - 50.3
      - 47.6
-     - 43.0
-     - 63.4
-     - 27.0
+     - not measured
+     - 43.8
    * - packets during the ramp
      -
-     - 7
-     - 5
-     - 8
+     - 0
+     - 0
+     -
      - 0
 
-No block stopped working and no row was missed at a crossing. The longest
-start-up (63.4 us) is at slow transistors with low capacitance, where eight
-packets fire during the supply ramp and the pedestal must then lift the output
-back to vth. It is the smallest margin found, 37 us to the 100 us limit.
+Every block worked at every crossing, and every row that was measured was
+met. The comparator's resolve time is the figure that moved most with its
+layout, 6.45 ns at ``ss_passives_low`` against 2.48 ns on the schematic in
+the earlier run.
+
+The start-up bound was not measured at ``ss_passives_low``. There the
+pedestal lifts the output at only 12 to 15 mV/us, and the bench refused its
+own runs. With every leaf extracted the three lift rates read 11.99, 15.16 and
+12.80 mV/us, which disagree by more than the 25% that the bound allows. With
+the leaves as schematics (the same bench on ``sweeps/crossings.toml`` without
+the leaves' layouts) the proof run fired fewer than two packets in its 26.5 us,
+since a dark packet period at that lift is about 25 us. The proof's length and
+the rates' agreement at this crossing are open. The earlier single-record
+bench read 63.4 us there, with eight packets during the ramp.
 
 Trim codes
 ----------
