@@ -434,5 +434,7 @@ The comparator's offset spread (`make offsets`, about 26 CPU-minutes a
 corner), the trim from bit counts (`make trim-count`, 30 to 40 minutes of one
 thread a corner), the start-up check (`make power-up-check`) and the SNDR grid
 check (`make sndr-grid`) run outside CI too, with their results in the notes in
-`doc/`. The crossing runs of `power_up` were made with the single-record bench
-that came before the bound.
+`doc/`. The crossings ran with every block extracted. At slow transistors with
+low passives the start-up bench refused its own runs (the lift rates disagree
+by more than 25%, and on schematic leaves the proof is too short for two dark
+packets), so the start-up bound is not measured at that crossing.
