@@ -126,12 +126,12 @@ power-up-check: $(VENV)/stamp $(LAYOUT)
 sndr-grid: $(VENV)/stamp
 	PYTHONPATH=$(CURDIR) $(VPY) -m cahlux.gridcheck $(RUN)/model/tt $(RUN)/model/slow $(RUN)/model/fast
 
-# cost of a whole-circuit cycle: the drawn top's two 122-cycle runs on schematic leaves,
+# cost of a whole-circuit cycle: the drawn top's two 42-cycle runs on schematic leaves,
 # on extracted leaves and on the top extracted flat, one after another, once outside CI.
 # The top's row holds at typical alone, so its slow run reports a miss and only a run
 # that prints no full scale fails the target.
 CYCLE_COST := build/cycle_cost
-CYCLES := 244
+CYCLES := 84
 
 .PHONY: cycle-cost
 cycle-cost: $(VENV)/stamp layout

@@ -11,7 +11,9 @@ from cahlux.records import RecordError
 LEVELS = (0.5e-6, 4.5e-6)
 CODE = 0  # untrimmed packet
 SETTLE_CYCLES = 2
-COUNT_CYCLES = 120
+# The residual charge counts every packet, so 40 counted cycles give the full scale as
+# the trim bench's runs do.
+COUNT_CYCLES = 40
 
 
 def measure(folder, run_levels=None):

@@ -10,7 +10,7 @@ def test_one_run_a_level_gives_the_full_scale(tmp_path):
     run_levels, calls = fake_runs(6.0e-6)
     low, high, full_scale = top.measure(tmp_path, run_levels)
     assert sorted(call[2] for call in calls) == [(0.5e-6,), (4.5e-6,)]
-    assert all(call[0] == 0 and call[1] == 120 and call[3] == 2 for call in calls)
+    assert all(call[0] == 0 and call[1] == 40 and call[3] == 2 for call in calls)
     assert (low["current"], high["current"]) == top.LEVELS
     assert full_scale == pytest.approx(6.0, rel=5e-3)
 

@@ -310,8 +310,8 @@ extracted flat. `make extracted` runs every row of `signoff/cahlux.toml` at the
 three corners with every leaf extracted. All 32 rows were met there, and its
 figures are in the note on the extracted rows in `doc/`.
 
-`make cycle-cost` times the top's bench (two runs of 122 cycles side by side)
-one run at a time on this machine, on commit 7283be1:
+`make cycle-cost` times the top's bench one run at a time on this machine. On
+commit 7283be1, where the bench ran two runs of 122 cycles side by side:
 
 | netlist | tt | slow |
 |---|---|---|
@@ -403,11 +403,12 @@ decks keep two of the eight cores.
 | `power_up` | 171 beside 133 | 3 corners | 912 | 302 s (slow) |
 | `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 163 s (tt) |
 | `model` | 110 | 3 corners | 330 | 321 s (slow) |
-| `top` (drawn top, flat) | 122 beside 122 | tt | 244 | 144 s |
-| whole circuit | | | 4396 in the run below | |
+| `top` (drawn top, flat) | 42 beside 42 | tt | 84 | 144 s (at 122 beside 122) |
+| whole circuit | | | 4236, 4396 in the run below | |
 | `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 12 s |
 
-One run at a time (`make cycle-cost`, commit 7283be1), a whole-circuit cycle
+One run at a time (`make cycle-cost` on commit 7283be1, when the top's bench ran
+two runs of 122 cycles), a whole-circuit cycle
 costs 0.365 CPU-s at tt and 0.450 CPU-s at slow with the leaves as schematics,
 0.450 and 0.499 CPU-s with every leaf extracted, and 0.418 and 0.492 CPU-s on
 the top extracted flat.
