@@ -442,7 +442,10 @@ CI time
   flat top's bench (244 cycles at tt, 144 s) and the five leaf configurations
   beside the whole circuit, and keeps the leaves' schematics in the corner
   benches because an extracted cycle costs 1.11 to 1.23 times more
-  (``make cycle-cost``).
+  (``make cycle-cost``). With the top's bench cut from 244 to 84 cycles
+  (commit 336940b, the same figures) a clean clone took 585 s and 65
+  CPU-minutes, longest run the ``model`` bench at tt, 301 s, within the
+  spread of runs here.
 
 Drawn routes
 ------------

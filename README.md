@@ -403,7 +403,7 @@ decks keep two of the eight cores.
 | `power_up` | 171 beside 133 | 3 corners | 912 | 302 s (slow) |
 | `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 163 s (tt) |
 | `model` | 110 | 3 corners | 330 | 321 s (slow) |
-| `top` (drawn top, flat) | 42 beside 42 | tt | 84 | 144 s (at 122 beside 122) |
+| `top` (drawn top, flat) | 42 beside 42 | tt | 84 | 74 s (commit 336940b) |
 | whole circuit | | | 4236, 4396 in the run below | |
 | `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 12 s |
 
