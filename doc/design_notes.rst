@@ -462,7 +462,15 @@ Drawn routes
   0.14% FS). A 0.3% move of that reading is 0.17 mV of the 57 mV light step,
   and the predicted full scale follows it (5.291 against 5.318 uA fitted).
   The row is met. The two-cycle light step is the weak point of the model's
-  full scale and is not changed here. With every leaf extracted
+  full scale and is not changed here. Read over later cycles in a copy of the
+  bench (two cycles from 1805 ns and from 2205 ns), the integrating
+  capacitance rises by about 0.5% at every corner and then holds (tt 4.033,
+  4.053, 4.053 pF; slow 4.590, 4.613, 4.617 pF; fast 3.526, 3.534, about
+  3.541 pF), so the reading two cycles after the light comes on is not yet
+  settled. At tt the model's full scale is already 0.09% over the fitted one,
+  so reading later alone would move tt's agreement to about 0.4% FS. Some
+  other term of the packet or pedestal offsets the low reading there, and it is
+  not found yet. With every leaf extracted
   (``make extracted``) the row reads 0.14% FS at fast.
 - **The drawn clock lines are lighter than estimated.** p1e and p2e carry
   8.2 and 5.4 fF of route against 20 fF estimated, and p1 46 fF against 30 fF.
