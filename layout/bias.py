@@ -1,4 +1,4 @@
-from devices import (IMPLANT, LICON, MODELS, TAP, Mos, cuts, gate_bar, rect, snap, tap,
+from devices import (IMPLANT, LICON, MODELS, TAP, Mos, cuts, gate_bar, rail, rect, snap, tap,
                      via, write_cell)
 
 # FLOORPLAN
@@ -268,9 +268,8 @@ def draw_bias(library):
                 via1(cell, strip[1], y0, strip[3], y1)
 
     # SUPPLIES
-    tap(cell, "p", 0.3, (VSS[0] + VSS[1] - TAP) / 2, width - 0.3)
     ports["avdd"] = [rect(cell, "met1", 0, AVDD[0], width, AVDD[1])]
-    ports["vss"] = [rect(cell, "met1", 0, VSS[0], width, VSS[1])]
+    ports["vss"] = [rail(cell, "p", width, VSS)]
 
     # SIGNAL PADS
     for net, x in west.items():

@@ -4,7 +4,7 @@ from bias import draw_bias
 from clockgen import draw_clockgen
 from comparator import draw_comparator
 from dacdrive import draw_dacdrive
-from devices import PIN, label, rect, snap, via, write_top
+from devices import PIN, label_ports, rect, snap, via, write_top
 from integrator import draw_integrator
 from srlatch import draw_srlatch
 
@@ -319,10 +319,7 @@ def draw_cahlux(library):
     route.add("vss", "met1", -1.5, plus[2], plus[3], plus[4])
 
     route.check()
-    for net, pieces in ports.items():
-        for layer, x0, y0, x1, y1 in pieces:
-            label(top, layer, net, x0, y0, x1, y1)
-    return top
+    return label_ports(top, ports)
 
 
 if __name__ == "__main__":

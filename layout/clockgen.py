@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from devices import BAR, BAR_GAP, IMPLANT, LICON, TAP, Mos, rect, snap, tap, write_cell
+from devices import BAR, BAR_GAP, IMPLANT, LICON, Mos, rail, rect, snap, write_cell
 
 # FLOORPLAN
 # The phase-2 half is drawn once, to the right of the axis, and the phase-1 half is its mirror
@@ -264,13 +264,11 @@ def draw_clockgen(library):
     rect(cell, "nwell", 0, WELL, width, HEIGHT)
     rect(cell, "nsdm", axis - reach, N_TOP - depth - IMPLANT, axis + reach, N_TOP + IMPLANT)
     rect(cell, "psdm", axis - reach, P_BOTTOM - IMPLANT, axis + reach, P_BOTTOM + height + IMPLANT)
-    tap(cell, "p", 0.3, (VSS[0] + VSS[1] - TAP) / 2, width - 0.3)
-    tap(cell, "n", 0.3, (DVDD[0] + DVDD[1] - TAP) / 2, width - 0.3)
 
     # PORTS
     ports = {
-        "vss": [rect(cell, "met1", 0, VSS[0], width, VSS[1])],
-        "dvdd": [rect(cell, "met1", 0, DVDD[0], width, DVDD[1])],
+        "vss": [rail(cell, "p", width, VSS)],
+        "dvdd": [rail(cell, "n", width, DVDD)],
         "clk": [(clk[0], clk[1], VSS[0], clk[3], PORT[1])],
     }
     for net in PORTS:

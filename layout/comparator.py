@@ -1,4 +1,4 @@
-from devices import IMPLANT, Mos, cuts, rect, snap, tap, write_cell
+from devices import IMPLANT, Mos, cuts, rail, rect, snap, write_cell
 
 # FLOORPLAN
 # The west half holds dn and outn, the east half dp and outp, drawn as mirror images about AXIS.
@@ -198,10 +198,8 @@ def draw_comparator(library):
     rect(cell, "nwell", 0, WELL_BOTTOM, WIDTH, HEIGHT)
 
     # SUPPLIES
-    tap(cell, "p", 0.3, (VSS[0] + VSS[1] - 0.41) / 2, WIDTH - 0.3)
-    tap(cell, "n", 0.3, (AVDD[0] + AVDD[1] - 0.41) / 2, WIDTH - 0.3)
-    ports["vss"] = [rect(cell, "met1", 0, VSS[0], WIDTH, VSS[1])]
-    ports["avdd"] = [rect(cell, "met1", 0, AVDD[0], WIDTH, AVDD[1])]
+    ports["vss"] = [rail(cell, "p", WIDTH, VSS)]
+    ports["avdd"] = [rail(cell, "n", WIDTH, AVDD)]
 
     ports["outn"], ports["outp"] = [outn_pad], [outp_pad]
     ports["clk"] = [west_clock, east_clock]

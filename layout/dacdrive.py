@@ -1,4 +1,4 @@
-from devices import BAR, BAR_GAP, IMPLANT, TAP, Mos, cuts, gate_bar, rect, snap, tap, write_cell
+from devices import BAR, BAR_GAP, IMPLANT, Mos, cuts, gate_bar, rail, rect, snap, write_cell
 
 # FLOORPLAN
 # PMOS on the dvdd rail at the south edge and NMOS under the vss rail at the north edge,
@@ -234,10 +234,8 @@ def draw_dacdrive(library):
     rect(cell, "psdm", p_left - IMPLANT, P_TOP - P_HIGHEST - IMPLANT, p_right + IMPLANT, P_TOP + IMPLANT)
     rect(cell, "nsdm", n_left - IMPLANT, n_bottom - IMPLANT, n_right + IMPLANT, n_bottom + N_HIGHEST + IMPLANT)
     rect(cell, "nwell", 0, 0.2, width, P_TOP + 1.0)
-    tap(cell, "n", 0.3, (DVDD[0] + DVDD[1] - TAP) / 2, width - 0.3)
-    tap(cell, "p", 0.3, (vss[0] + vss[1] - TAP) / 2, width - 0.3)
-    ports["dvdd"] = [rect(cell, "met1", 0, DVDD[0], width, DVDD[1])]
-    ports["vss"] = [rect(cell, "met1", 0, vss[0], width, vss[1])]
+    ports["dvdd"] = [rail(cell, "n", width, DVDD)]
+    ports["vss"] = [rail(cell, "p", width, vss)]
     return cell, ports
 
 

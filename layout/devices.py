@@ -122,6 +122,14 @@ def tap(cell, kind, x0, y, x1):
     return rect(cell, "met1", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37)
 
 
+def rail(cell, kind, width, band):
+    """A met1 supply rail across the cell over a substrate ("p") or n-well ("n") tap strip
+    centred in the band (y0, y1), returned as a port piece."""
+    y0, y1 = band
+    tap(cell, kind, 0.3, (y0 + y1 - TAP) / 2, width - 0.3)
+    return rect(cell, "met1", 0, y0, width, y1)
+
+
 # GATE CONTACTS
 
 def _gate_level(edge, side):
@@ -229,18 +237,18 @@ def mos(cell, model, x, y, w, l, nf=1, gate="top", sd=0.5):
     return device, device.bar(side=gate)
 
 
-def write_cell(draw):
-    """Draws one cell in a library of its own, labels its ports and writes it to build/gds."""
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, ports = draw(library)
+def label_ports(cell, ports):
+    """Labels every piece of every port of a cell, and returns the cell."""
     for name, pieces in ports.items():
         for layer, x0, y0, x1, y1 in pieces:
             label(cell, layer, name, x0, y0, x1, y1)
-    out = Path(__file__).resolve().parent.parent / "build" / "gds" / f"{cell.name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, written to {out}")
+    return cell
+
+
+def write_cell(draw):
+    """Draws one cell whose script returns it with its ports, labels them and writes the
+    library to --out (build/gds/NAME.gds by default)."""
+    write_top(lambda library: label_ports(*draw(library)))
 
 
 def write_top(draw):

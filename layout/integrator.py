@@ -1,7 +1,7 @@
 import gdstk
 
 from capacitors import draw_capacitors
-from devices import label, rect, snap, via, write_top
+from devices import label_ports, rect, snap, via, write_top
 from ota import draw_ota
 from switches import draw_switches
 
@@ -122,10 +122,7 @@ def draw_integrator(library):
                 "tq3", "tq2", "tq1", "tq0", "vref"):
         pins[net] = switches[net]
 
-    for net, pieces in pins.items():
-        for layer, x0, y0, x1, y1 in pieces:
-            label(cell, layer, net, x0, y0, x1, y1)
-    return cell
+    return label_ports(cell, pins)
 
 
 if __name__ == "__main__":

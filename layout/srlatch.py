@@ -1,4 +1,4 @@
-from devices import IMPLANT, LICON, Mos, cuts, rect, snap, tap, write_cell
+from devices import IMPLANT, LICON, Mos, cuts, rail, rect, snap, write_cell
 
 # FLOORPLAN
 # NMOS islands hang from N_TOP and PMOS islands stand on P_BOTTOM. Each gate runs as one poly
@@ -197,10 +197,8 @@ def draw_srlatch(library):
     rect(cell, "nwell", 0, WELL_BOTTOM, WIDTH, HEIGHT)
 
     # SUPPLIES
-    tap(cell, "p", 0.3, (VSS[0] + VSS[1] - 0.41) / 2, WIDTH - 0.3)
-    tap(cell, "n", 0.3, (DVDD[0] + DVDD[1] - 0.41) / 2, WIDTH - 0.3)
-    ports["vss"] = [rect(cell, "met1", 0, VSS[0], WIDTH, VSS[1])]
-    ports["dvdd"] = [rect(cell, "met1", 0, DVDD[0], WIDTH, DVDD[1])]
+    ports["vss"] = [rail(cell, "p", WIDTH, VSS)]
+    ports["dvdd"] = [rail(cell, "n", WIDTH, DVDD)]
 
     ports["q"], ports["qb"] = [q_pad], [qb_pad]
     ports["sb"], ports["rb"] = [sb_pad], [rb_pad]
