@@ -27,10 +27,7 @@ def measure(folder, run_levels=None):
 
     with ThreadPoolExecutor(len(LEVELS)) as pool:
         low, high = pool.map(run, LEVELS)
-    slope = (high["density"] - low["density"]) / (high["current"] - low["current"])
-    if slope <= 0:
-        raise RecordError("ones-density does not rise with current")
-    return low, high, 1e6 / slope
+    return low, high, trim.fit_levels(low, high, CODE, COUNT_CYCLES)["full_scale_ua"]
 
 
 def main():

@@ -186,7 +186,11 @@ def densities(record, code, count, levels=LEVELS, step=None, settle=SETTLE_CYCLE
 
 def fit_code(record, code, count):
     """Full scale and range from a two-level record."""
-    low, high = densities(record, code, count)
+    return fit_levels(*densities(record, code, count), code, count)
+
+
+def fit_levels(low, high, code, count):
+    """Full scale and range from the densities of a low and a high level."""
     if high["ones"] >= count:
         raise RecordError(f"code {code:04b} gives a one at every decision at {high['current'] * 1e6:.2f} uA")
     slope = (high["density"] - low["density"]) / (high["current"] - low["current"])
