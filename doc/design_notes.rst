@@ -117,6 +117,9 @@ Drawn core
 Drawn leaves and top
 --------------------
 
+Figures are from ``signoff run`` of each block's own configuration on the
+drafts named, extracted (capacitance only), unless a note says otherwise.
+
 - **Bias units in another model bin.** The common-centroid row needs two
   fingers of each PMOS bias unit, and 10 um fingers bin apart from the OTA
   tail's 20 um fingers. The tail read 100.9 uA at tt on the extracted bias
@@ -150,6 +153,19 @@ Drawn leaves and top
   move of a row: the drawn comparator resolves 1 mV in 5.7 ns at slow against
   2.5 ns on the schematic, with the wiring of its regeneration nodes. The
   limit is 10 ns.
+- **Start-up bound refused at one crossing.** At ``ss_passives_low``
+  (``make crossings`` on commit 9da3a9b, every block extracted) the ramp,
+  floor and proof runs read lift rates of 11.99, 15.16 and 12.80 mV/us, more
+  than the 25% apart that the bound accepts, so the bench gave no figure. The
+  floor run reads its rate with the output near ground, where the lift is
+  faster at that crossing. With the leaves as schematics the 26.5 us proof
+  fired fewer than two packets, because a dark packet period at about
+  12 mV/us is about 25 us. Not mended: the proof's length and the rates'
+  agreement at this crossing stay open and are listed as pending.
+- **The cycle-cost target stopped at the top's slow run.** The top's row holds
+  at typical alone, so its run at slow reports a miss and exits 1, and the
+  target stopped before printing its table. The target now fails only on a run
+  that prints no full scale.
 
 Real-number model
 -----------------

@@ -275,7 +275,8 @@ netlist with no route estimates.
 ### Routes
 
 `benches/routes.inc` is written by `tools/route_loads.py` from the top
-extracted flat less each leaf extracted alone. Each route is a capacitance to
+extracted flat less each leaf extracted alone (`signoff extract` of the layout
+of commit 7283be1, whose geometry every later commit keeps). Each route is a capacitance to
 ground, and where it is 0.05 fF or more, a coupling to the summing node or the
 output. The benches place the groups on the nets they have. The summing
 node's route to the photodiode pad lies outside the IP and stays an estimate
