@@ -102,16 +102,10 @@ class Router:
         return box
 
     def land(self, net, pad):
-        """Via from a met2 pad up to met3 over the whole pad."""
-        _, x0, y0, x1, y1 = pad
-        via(self.cell, x0, y0, x1, y1, "met2", "met3")
-        return self.add(net, "met3", x0, y0, x1, y1)
-
-    def down(self, net, pad, low, high="met3"):
-        """Via stack from a met1 or met2 pad up to high over the whole pad."""
+        """Via stack from a met1 or met2 pad up to met3 over the whole pad."""
         layer, x0, y0, x1, y1 = pad
-        via(self.cell, x0, y0, x1, y1, layer, high)
-        return self.add(net, high, x0, y0, x1, y1)
+        via(self.cell, x0, y0, x1, y1, layer, "met3")
+        return self.add(net, "met3", x0, y0, x1, y1)
 
     def vertical(self, net, x0, x1, y0, y1):
         return self.add(net, "met3", x0, min(y0, y1), x1, max(y0, y1))
@@ -125,15 +119,26 @@ class Router:
         self.add(net, "met3", x0, y - width / 2, x1, y + width / 2)
         return self.add(net, "met4", x0, y - width / 2, x1, y + width / 2)
 
+    def drop(self, net, pad, track):
+        """From a met2 pad along its own column to a track, turned onto met4 there."""
+        _, x0, y0, x1, y1 = pad
+        self.land(net, pad)
+        self.vertical(net, x0, x1, (y0 + y1) / 2, track)
+        self.turn(net, x0, x1, track)
+
+    def jog(self, net, x, low, high):
+        """A column at x from one track to another, turned onto met4 at both."""
+        lane = (x - WIRE / 2, x + WIRE / 2)
+        self.turn(net, *lane, low)
+        self.vertical(net, *lane, low, high)
+        self.turn(net, *lane, high)
+
     def connect(self, net, pad, track, other):
         """From a met2 pad along its column to a track, along the track and up or down the
         other pad's column to that pad."""
-        for end in (pad, other):
-            _, x0, y0, x1, y1 = end
-            self.land(net, end)
-            self.vertical(net, x0, x1, (y0 + y1) / 2, track)
-            self.turn(net, x0, x1, track)
-        self.horizontal(net, track, (pad[1] + pad[3]) / 2, (other[1] + other[3]) / 2)
+        self.drop(net, pad, track)
+        self.drop(net, other, track)
+        self.horizontal(net, track, middle(pad), middle(other))
 
     def check(self):
         """Fails on two nets' shapes on one metal that overlap or sit closer than the spacing rule."""
@@ -145,9 +150,9 @@ class Router:
                     raise ValueError(f"{net} and {other} meet on {layer} near ({x0}, {y0})")
 
 
-def column(box):
+def middle(box):
     _, x0, _, x1, _ = box
-    return x0, x1
+    return (x0 + x1) / 2
 
 
 def draw_cahlux(library):
@@ -169,43 +174,26 @@ def draw_cahlux(library):
     # Each phase rises straight from channel A over the driver to the core, on the
     # core's own pad column.
     for net in PHASES:
-        source, target = clock.pad(net), core.pad(net)
-        track = CHANNEL_A[net]
-        route.land(net, source)
-        route.vertical(net, *column(source), source[4], track)
-        route.turn(net, *column(source), track)
-        route.land(net, target)
-        route.vertical(net, *column(target), track, target[2] + 0.5)
-        route.turn(net, *column(target), track)
-        route.horizontal(net, track, sum(column(source)) / 2, sum(column(target)) / 2)
+        route.connect(net, clock.pad(net), CHANNEL_A[net], core.pad(net))
 
     # The driver takes p1 and p2 from the same tracks, and p1 runs on east to the comparator.
     for net in ("p1", "p2"):
-        pad, track = driver.pad(net), CHANNEL_A[net]
-        route.land(net, pad)
-        route.vertical(net, *column(pad), pad[2] + 0.5, track)
-        route.turn(net, *column(pad), track)
-        route.horizontal(net, track, sum(column(pad)) / 2, sum(column(clock.pad(net))) / 2)
-    east = (P1_COLUMN - WIRE / 2, P1_COLUMN + WIRE / 2)
-    route.horizontal("p1", CHANNEL_A["p1"], sum(column(clock.pad("p1"))) / 2, P1_COLUMN)
-    route.turn("p1", *east, CHANNEL_A["p1"])
-    route.vertical("p1", *east, CHANNEL_A["p1"], P1_TRACK)
-    route.turn("p1", *east, P1_TRACK)
+        pad = driver.pad(net)
+        route.drop(net, pad, CHANNEL_A[net])
+        route.horizontal(net, CHANNEL_A[net], middle(pad), middle(clock.pad(net)))
+    route.horizontal("p1", CHANNEL_A["p1"], middle(clock.pad("p1")), P1_COLUMN)
+    route.jog("p1", P1_COLUMN, CHANNEL_A["p1"], P1_TRACK)
     clk = max(comparator.pins["clk"], key=lambda box: box[1])   # the east one of the two
-    route.land("p1", clk)
-    route.vertical("p1", *column(clk), P1_TRACK, clk[4])
-    route.turn("p1", *column(clk), P1_TRACK)
-    route.horizontal("p1", P1_TRACK, sum(column(clk)) / 2, P1_COLUMN)
+    route.drop("p1", clk, P1_TRACK)
+    route.horizontal("p1", P1_TRACK, middle(clk), P1_COLUMN)
 
     # INTEGRATOR OUTPUT
     # out leaves the core's riser east under the OTA and rises into the comparator.
     riser = core.pad("out")
     inp = comparator.pad("inp")
     route.turn("out", riser[1], riser[3], OUT_TRACK)
-    route.horizontal("out", OUT_TRACK, riser[1], sum(column(inp)) / 2)
-    route.land("out", inp)
-    route.vertical("out", *column(inp), OUT_TRACK, inp[4])
-    route.turn("out", *column(inp), OUT_TRACK)
+    route.horizontal("out", OUT_TRACK, riser[1], middle(inp))
+    route.drop("out", inp, OUT_TRACK)
 
     # SUMMING NODE
     # The OTA gate leaves the core on the west and joins the summing-node strap at the top
@@ -213,7 +201,7 @@ def draw_cahlux(library):
     inn = core.pad("inn")
     gate = (SUMMING_COLUMN - WIRE / 2, SUMMING_COLUMN + WIRE / 2)
     route.add("pd", "met1", gate[0], inn[2], inn[3], inn[4])
-    route.down("pd", ("met1", gate[0], inn[2], gate[1], inn[4]), 0, "met3")
+    route.land("pd", ("met1", gate[0], inn[2], gate[1], inn[4]))
     route.vertical("pd", *gate, SUMMING_TRACK, inn[4])
     route.turn("pd", *gate, SUMMING_TRACK)
     route.horizontal("pd", SUMMING_TRACK, gate[0], 48.0)
@@ -223,52 +211,29 @@ def draw_cahlux(library):
     for net, track in BIAS_TRACKS.items():
         pad, target = bias.pad(net), core.pad(net)
         lane = (BIAS_COLUMNS[net] - WIRE / 2, BIAS_COLUMNS[net] + WIRE / 2)
-        route.land(net, pad)
-        route.vertical(net, *column(pad), pad[4] - 0.5, track)
-        route.turn(net, *column(pad), track)
-        route.horizontal(net, track, sum(column(pad)) / 2, BIAS_COLUMNS[net])
+        route.drop(net, pad, track)
+        route.horizontal(net, track, middle(pad), BIAS_COLUMNS[net])
         route.turn(net, *lane, track)
         route.vertical(net, *lane, track, target[4])
-        route.down(net, ("met1", lane[0], target[2], lane[1], target[4]), 0, "met3")
+        route.land(net, ("met1", lane[0], target[2], lane[1], target[4]))
         route.add(net, "met1", lane[0], target[2], target[3], target[4])
 
-    pad, inn = bias.pad("vth"), comparator.pad("inn")
-    route.land("vth", pad)
-    route.vertical("vth", *column(pad), pad[4] - 0.5, VTH_TRACK)
-    route.turn("vth", *column(pad), VTH_TRACK)
-    route.horizontal("vth", VTH_TRACK, sum(column(pad)) / 2, sum(column(inn)) / 2)
-    route.land("vth", inn)
-    route.vertical("vth", *column(inn), VTH_TRACK, inn[4])
-    route.turn("vth", *column(inn), VTH_TRACK)
+    route.connect("vth", bias.pad("vth"), VTH_TRACK, comparator.pad("inn"))
     ports["ibias"] = [bias.pad("ibias")]
 
     # DECISION
     # The comparator's outputs reach the latch inputs as mirror images about the shared axis.
     level = snap(COMPARATOR[1] + 14.0 + JOG)
     for net, latch_net in (("outn", "sb"), ("outp", "rb")):
-        source, target = comparator.pad(net), latch.pad(latch_net)
-        route.land(net, source)
-        route.vertical(net, *column(source), source[2] + 0.5, level)
-        route.turn(net, *column(source), level)
-        route.horizontal(net, level, sum(column(source)) / 2, sum(column(target)) / 2)
-        route.land(net, target)
-        route.vertical(net, *column(target), level, target[2] + 0.5)
-        route.turn(net, *column(target), level)
+        route.connect(net, comparator.pad(net), level, latch.pad(latch_net))
 
     # d runs down the east side to the driver, beside p1 and away from the core.
     q, data = latch.pad("q"), driver.pad("d")
-    lane = (D_COLUMN - WIRE / 2, D_COLUMN + WIRE / 2)
-    route.land("d", q)
-    route.vertical("d", *column(q), q[2] + 0.5, D_TRACK)
-    route.turn("d", *column(q), D_TRACK)
-    route.horizontal("d", D_TRACK, sum(column(q)) / 2, D_COLUMN)
-    route.turn("d", *lane, D_TRACK)
-    route.vertical("d", *lane, D_TRACK, CHANNEL_A["d"])
-    route.turn("d", *lane, CHANNEL_A["d"])
-    route.horizontal("d", CHANNEL_A["d"], sum(column(data)) / 2, D_COLUMN)
-    route.land("d", data)
-    route.vertical("d", *column(data), data[2] + 0.5, CHANNEL_A["d"])
-    route.turn("d", *column(data), CHANNEL_A["d"])
+    route.drop("d", q, D_TRACK)
+    route.horizontal("d", D_TRACK, middle(q), D_COLUMN)
+    route.jog("d", D_COLUMN, D_TRACK, CHANNEL_A["d"])
+    route.horizontal("d", CHANNEL_A["d"], middle(data), D_COLUMN)
+    route.drop("d", data, CHANNEL_A["d"])
     ports["bs"] = [latch.pad("bs")]
 
     # INPUTS
@@ -292,8 +257,7 @@ def draw_cahlux(library):
         _, x0, y0, x1, y1 = rail
         low, high = (x, x0) if x < x0 else (x1, x + TRUNK)
         route.add(net, "met1", low, y0, high, y1)
-        edge = x
-        via(top, edge, y0, edge + TRUNK, y1, "met1", "met3")
+        via(top, x, y0, x + TRUNK, y1, "met1", "met3")
 
     for leaf, nets in ((bias, ("avdd", "vss")), (driver, ("dvdd", "vss")), (clock, ("dvdd", "vss"))):
         for net in nets:

@@ -105,7 +105,7 @@ def split(loads):
     for net in COUPLED + ["pd"]:
         for victim in VICTIMS:
             value = loads.get(net, {}).get(victim, 0.0)
-            if victim != net and value >= SMALLEST and (net, victim) != ("out", "pd"):
+            if victim != net and value >= SMALLEST:
                 couplings[(net, victim)] = value
     ground = {}
     for net, neighbours in loads.items():
