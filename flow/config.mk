@@ -1,7 +1,7 @@
-export DESIGN_NAME = decimator
+export DESIGN_NAME = readout
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/decimator.sv
+export VERILOG_FILES = $(addprefix $(DESIGN_DIR)/../rtl/,decimator.sv sequencer.sv readout.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/decimator.sdc
 
@@ -11,8 +11,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 200000
 export ABC_AREA = 1
 
 # FLOORPLAN
-export DIE_AREA  = 0 0 110 110
-export CORE_AREA = 10 10 100 100
+export DIE_AREA  = 0 0 125 125
+export CORE_AREA = 10 10 115 115
 export PLACE_DENSITY = 0.70
 
 # CORNERS

@@ -13,15 +13,24 @@ set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # PORT BUDGETS
 # The bitstream leaves the modulator's latch 1 to 10 ns after the clock edge.
-# The reset comes from the microcontroller, which also samples word and valid.
+# The reset and the sequencer's settings come from the microcontroller, which
+# also samples word, valid and tag.
+# ch feeds the multiplexer's retiming flip-flops, whose clock is clk delayed by
+# 10 to 40 ns. ch must settle within 10 ns of the edge, so that they take it in
+# the cycle in which it changes.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
+set settings [get_ports {reset fixed fixed_channel* visit_words*}]
+set results [get_ports {word* valid tag*}]
 
 set_input_delay {*}$outside -max 10 [get_ports bitstream]
 set_input_delay {*}$outside -min 1 [get_ports bitstream]
 
-set_input_delay {*}$outside -max 60 [get_ports reset]
-set_input_delay {*}$outside -min 0 [get_ports reset]
+set_input_delay {*}$outside -max 60 $settings
+set_input_delay {*}$outside -min 0 $settings
 
-set_output_delay {*}$outside -max 60 [all_outputs]
-set_output_delay {*}$outside -min 0 [all_outputs]
+set_output_delay {*}$outside -max 60 $results
+set_output_delay {*}$outside -min 0 $results
+
+set_output_delay {*}$outside -max 190 [get_ports ch*]
+set_output_delay {*}$outside -min 0 [get_ports ch*]

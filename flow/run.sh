@@ -6,8 +6,8 @@ out=${SIGNOFF_DIR:?}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 work=$out/orfs
-results=$work/results/sky130hd/decimator/base
-reports=$work/reports/sky130hd/decimator/base
+results=$work/results/sky130hd/readout/base
+reports=$work/reports/sky130hd/readout/base
 
 orfs() {
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"
