@@ -14,10 +14,10 @@ $(VENV)/stamp: requirements.txt
 test: $(VENV)/stamp
 	$(VPY) -m pytest -q tests
 
-# drawn blocks: the integrator core, the leaves that have a script, and the top
+# drawn blocks: the integrator core, the leaves that have a script, and the two tops
 LAYOUT := build/gds/integrator.gds
-LEAVES := $(filter $(addprefix layout/,bias.py comparator.py srlatch.py clockgen.py dacdrive.py),$(wildcard layout/*.py))
-DRAWN := $(LAYOUT) $(patsubst layout/%.py,build/gds/%.gds,$(LEAVES) $(wildcard layout/cahlux.py))
+LEAVES := $(filter $(addprefix layout/,bias.py comparator.py srlatch.py clockgen.py dacdrive.py inmux.py),$(wildcard layout/*.py))
+DRAWN := $(LAYOUT) $(patsubst layout/%.py,build/gds/%.gds,$(LEAVES) $(wildcard layout/cahlux.py layout/cahlux4.py))
 
 layout: $(DRAWN)
 
@@ -27,11 +27,12 @@ $(LAYOUT): $(VENV)/stamp $(wildcard layout/*.py)
 build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/stamp
 	$(VPY) layout/$*.py
 
-build/gds/cahlux.gds: $(wildcard layout/*.py)
+build/gds/cahlux.gds build/gds/cahlux4.gds: $(wildcard layout/*.py)
 
 plots: $(DRAWN)
 	$(VPY) tools/plot_layout.py $(LAYOUT) integrator doc/integrator_layout.png
 	$(VPY) tools/plot_layout.py build/gds/cahlux.gds cahlux doc/cahlux_layout.png
+	$(VPY) tools/plot_layout.py build/gds/cahlux4.gds cahlux4 doc/cahlux4_layout.png
 
 # datasheet curves from the last `signoff run signoff/cahlux.toml` in build/signoff
 RUN := build/signoff/cahlux/spec
@@ -119,6 +120,17 @@ power-up-check: $(VENV)/stamp $(LAYOUT)
 	printf '%s\n' "power_up_full slow" "power_up_klu tt" "power_up_klu slow" "power_up_klu fast" | \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 4 -L 1 sh -c \
 	  'signoff sim sweeps/power_up.toml $$0 --corner $$1 --out $(POWER_UP)/$$0_$$1 > $(POWER_UP)/$$0_$$1.log 2>&1; status=$$?; echo "== $$0 $$1"; cat $(POWER_UP)/$$0_$$1/spec/$$0/$$1/command.log || status=1; exit $$status'
+
+# channel switch sequence on transistors against the model: M = 1 at slow and fast
+# (CI runs typical) and M = 8 at the three corners, once outside CI
+SEQUENCE := build/sequence
+
+.PHONY: sequence
+sequence: $(VENV)/stamp $(LAYOUT)
+	mkdir -p $(SEQUENCE)
+	printf '%s\n' "sequence_m1 slow" "sequence_m1 fast" "sequence_m8 tt" "sequence_m8 slow" "sequence_m8 fast" | \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 5 -L 1 sh -c \
+	  'signoff sim sweeps/sequence.toml $$0 --corner $$1 --out $(SEQUENCE)/$$0_$$1 > $(SEQUENCE)/$$0_$$1.log 2>&1; status=$$?; echo "== $$0 $$1"; cat $(SEQUENCE)/$$0_$$1/spec/$$0/$$1/command.log || status=1; exit $$status'
 
 # lowest SNDR of the trimmed window on the model bench's grid and on twice its full
 # scales and phases, from the last sign-off run's model parameters, once outside CI

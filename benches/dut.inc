@@ -28,5 +28,3 @@ VTRIM1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 RTRIM1 trim1_source trim1 1k
 VTRIM0 trim0_source 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 RTRIM0 trim0_source trim0 1k
-
-XDUT avdd dvdd 0 clk vref ibias pd bs trim3 trim2 trim1 trim0 cahlux

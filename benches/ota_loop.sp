@@ -43,8 +43,15 @@ rtq2 tq2 vss 1k
 rtq1 tq1 vss 1k
 rtq0 tq0 vss 1k
 
-* PHOTODIODE
-cphotodiode pd vss 2p
+* MULTIPLEXER AND PHOTODIODES
+* Channel 0 reaches the summing node through its series switch and the three idle
+* photodiodes sit on their clamps. The multiplexer's clock is held high, so its
+* retiming latches pass the code 00.
+xmux dvdd vss dvdd vss vss pd0 pd1 pd2 pd3 pd inmux
+cphotodiode0 pd0 vss 2p
+cphotodiode1 pd1 vss 2p
+cphotodiode2 pd2 vss 2p
+cphotodiode3 pd3 vss 2p
 
 * ROUTES BETWEEN THE BLOCKS
 .include routes.inc
@@ -62,7 +69,7 @@ lservo servo pd 1g
 
 .control
 set num_threads=1
-save v(pd) v(inn) v(out) vinj#branch v(vth) v(supply) v(avdd) v(avddota) v(xintegrator.xota_folda) v(xintegrator.xota_foldb)
+save v(pd) v(inn) v(out) vinj#branch v(vth) v(supply) v(avdd) v(avddota) v(xintegrator.xota_folda) v(xintegrator.xota_foldb) v(xmux.series0)
 
 * OPERATING POINT
 op
@@ -102,6 +109,8 @@ foreach phase 1 2
     alter vshift dc = $levelvalue
 
     op
+    let connected = v(xmux.series0) - $vddvalue / 2
+    set connectedvalue = "$&connected"
     let folda = v(xintegrator.xota_folda)
     let foldb = v(xintegrator.xota_foldb)
     set foldavalue = "$&folda"
@@ -139,6 +148,11 @@ foreach phase 1 2
     meas ac phasecross find tphase at=fcross
     let gainlow = -1000
     meas ac gainlow find gaindb at=100
+    * A multiplexer that left channel 0 open voids the gain.
+    if $connectedvalue < 0
+      echo "channel 0 is not selected: series gate at $connectedvalue V from half supply"
+      let gainlow = -1000
+    end
     let gainhigh = 1000
     meas ac gainhigh find gaindb at=1e3
     let ugf = -1

@@ -1,5 +1,5 @@
 pd_bias: photodiode node at the end of each integrating phase, dark ones-density by residual charge, and the analog supply current
-.include ../cells/cahlux.spice
+.include ../cells/cahlux4.spice
 .include whole_circuit.inc
 
 * SOLVER
@@ -17,11 +17,11 @@ RDVDD dvdd_source dvdd 0.5
 * Dark for 30 cycles, then 5 uA for 30 cycles: 5 to settle, 25 counted each.
 IPD pd 0 pwl(0 0 6010n 0 6011n 5u)
 
-.ic v(xdut.out)=0.75 v(pd)=0
+.ic v(xdut.xmod.out)=0.75 v(xdut.sum)=0 v(pd)=0
 
 .control
 set num_threads=1
-save pd xdut.out bs vavdd#branch
+save pd xdut.xmod.out bs vavdd#branch
 tran 5n 12.21u
 
 * SUPPLY CURRENT
@@ -44,9 +44,9 @@ echo "sample_lead 5e-9" >> pd_bias.schedule
 echo "threshold 0.8" >> pd_bias.schedule
 
 * RECORD
-linearize pd xdut.out bs
+linearize pd xdut.xmod.out bs
 let pd = v(pd)
-let out = v(xdut.out)
+let out = v(xdut.xmod.out)
 let bs = v(bs)
 set wr_singlescale
 set wr_vecnames

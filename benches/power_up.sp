@@ -1,5 +1,5 @@
 power_up: supplies ramp from zero at zero photocurrent, then full supply until the stop time
-.include ../cells/cahlux.spice
+.include ../cells/cahlux4.spice
 .include whole_circuit.inc
 
 * SOLVER
@@ -22,14 +22,14 @@ IPD pd 0 0
 
 .control
 set num_threads=1
-save xdut.out xdut.vth bs pd
+save xdut.xmod.out xdut.xmod.vth bs xdut.sum
 let stop_time = stop
 tran 5n $&stop_time
-linearize xdut.out xdut.vth bs pd
-let out = v(xdut.out)
-let vth = v(xdut.vth)
+linearize xdut.xmod.out xdut.xmod.vth bs xdut.sum
+let out = v(xdut.xmod.out)
+let vth = v(xdut.xmod.vth)
 let bs = v(bs)
-let sum = v(pd)
+let sum = v(xdut.sum)
 set wr_singlescale
 set wr_vecnames
 wrdata power_up.dat out bs vth sum

@@ -1,5 +1,5 @@
 power_up_state: full supply from a set integrator output and summing-node charge, zero photocurrent
-.include ../cells/cahlux.spice
+.include ../cells/cahlux4.spice
 .include whole_circuit.inc
 
 * SUPPLIES
@@ -18,24 +18,24 @@ IPD pd 0 0
 .param below=0 out0=0 sum0=0 stop=20u
 .csparam below={below}
 .csparam stop={stop}
-.ic v(xdut.out)={out0} v(pd)={sum0}
+.ic v(xdut.xmod.out)={out0} v(xdut.sum)={sum0} v(pd)={sum0}
 
 .control
 set num_threads=1
-save xdut.out xdut.vth bs pd
+save xdut.xmod.out xdut.xmod.vth bs xdut.sum
 if below > 0
   op
-  let start_level = v(xdut.vth) - below
+  let start_level = v(xdut.xmod.vth) - below
   alterparam out0 = $&start_level
   reset
 end
 let stop_time = stop
 tran 5n $&stop_time
-linearize xdut.out xdut.vth bs pd
-let out = v(xdut.out)
-let vth = v(xdut.vth)
+linearize xdut.xmod.out xdut.xmod.vth bs xdut.sum
+let out = v(xdut.xmod.out)
+let vth = v(xdut.xmod.vth)
 let bs = v(bs)
-let sum = v(pd)
+let sum = v(xdut.sum)
 set wr_singlescale
 set wr_vecnames
 wrdata power_up_state.dat out bs vth sum

@@ -1,4 +1,5 @@
-"""Real-number model with this corner's block parameters: its own trim code, SNDR across the trim window, and DC agreement with the transistors."""
+"""Real-number model with this corner's block parameters: its own trim code, SNDR across the trim window, DC agreement with the
+transistors, and the channel switch sequence."""
 
 import math
 import os
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cahlux import screen, spectrum, trim
+from cahlux import screen, sequence, spectrum, trim
 from cahlux.residual import fit_transfer
 from cahlux.records import RecordError, read_waveforms, sample
 
@@ -49,6 +50,11 @@ MODEL_DC_COUNT = 2 ** 14
 # PACKET BENCH
 PACKET_FIGURES = ["tail_pct", "packet_step_v", "cint_pf", "full_scale_ua", "pedestal_ua"]
 SEARCH_FIGURES = ["full_scale_ua", "packet_step_v"]
+
+# SWITCH SEQUENCE
+# The model's switch error runs at every corner. The transistors' sequence, four visits of
+# about 260 cycles side by side, runs at typical only.
+SEQUENCE_CORNER = "tt"
 
 # COMPARATOR RAMP
 RAMP_EDGE = 50e-9
@@ -100,6 +106,12 @@ def packet_run(folder, code, settling=False):
     name = f"dac_settle_{code:02d}" + ("_settling" if settling else "")
     text = trim.run_deck(folder, name, block_deck("dac_settle", replace))
     return figures(text, PACKET_FIGURES if settling else SEARCH_FIGURES)
+
+
+def switch_charge(folder):
+    """Charge that one select change draws from the summing node, from the multiplexer's bench."""
+    text = trim.run_deck(folder, "inmux", block_deck("inmux"))
+    return figures(text, ["switch_charge_fc"])["switch_charge_fc"] * 1e-15
 
 
 def trip_offset(record):
@@ -232,7 +244,10 @@ def main():
         loop = loop_gain(folder)
         code, packets = trim.search(lambda code: packet_run(folder, code))
         step_ua = trim.weight_step(packets)
-        with ThreadPoolExecutor(1) as pool:
+        with ThreadPoolExecutor(1) as pool, ThreadPoolExecutor(1) as visits:
+            transistor_visits = None
+            if os.environ.get("SIGNOFF_CORNER") == SEQUENCE_CORNER:
+                transistor_visits = visits.submit(sequence.transistor_words, folder / "sequence", code)
             levels = pool.submit(transistor_levels, folder, code, packets[code]["packet_step_v"])
             offset = comparator_offset(folder)
             packet = packet_run(folder, code, settling=True)
@@ -251,6 +266,19 @@ def main():
                 print(f"full scale {tone['full_scale_ua']:.4f} uA, phase {tone['phase']:.4f} rad: "
                       f"SNDR {tone['sndr_db']:.2f} dB, same decisions as the screen")
             worst = spectrum.lowest(tones)
+
+            # SWITCH SEQUENCE
+            charge = switch_charge(folder)
+            print(f"switch charge {charge * 1e15:+.3f} fC")
+            switched = sequence.model_words(folder / "sequence", dict(parameters, SWITCH_CHARGE=charge))
+            agreement_of_words = None
+            if transistor_visits is not None:
+                words = transistor_visits.result()
+                agreement_of_words = sequence.compare(words, switched["words"], parameters["FULL_SCALE"])
+                for channel in sorted(words):
+                    print(f"visit of channel {channel}: transistors {words[channel]['word']}, "
+                          f"model {switched['words'][channel]['word']}, "
+                          f"difference {agreement_of_words['difference_pct'][channel]:+.4f} % FS")
 
             # DC AGREEMENT
             # The transistors only compare: nothing of the model comes from these runs.
@@ -274,6 +302,10 @@ def main():
     print(f"sndr_full_scale_ua = {worst['full_scale_ua']:.4f}")
     print(f"sndr_phase_rad = {worst['phase']:.4f}")
     print(f"agreement_pct = {np.abs(differences).max():.4f}")
+    print(f"switched channel's first kept word {switched['words'][sequence.SWITCHED]['word']}, settled {switched['settled_word']:.1f}")
+    print(f"switch_error_pct = {abs(switched['switch_error_pct']):.4f}")
+    if agreement_of_words is not None:
+        print(f"sequence_agreement_pct = {agreement_of_words['sequence_agreement_pct']:.4f}")
     return 0
 
 

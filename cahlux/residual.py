@@ -36,6 +36,26 @@ def level_densities(time, out, bitstream, schedule):
     return results
 
 
+def fitted_density(time, out, bitstream, schedule, level):
+    """Ones-density of one level from the output's own steps.
+
+    Every counted cycle the output rises by the input charge and falls by one packet step
+    after a one. Both are fitted to the cycles of the level, so the density does not rest on
+    the nominal packet step as the residual reading does.
+    """
+    period = schedule["period"][0]
+    lead = schedule["sample_lead"][0]
+    edges = counted_cycles(schedule, level)
+    bits = decisions(time, bitstream, edges, schedule).astype(float)
+    rises = np.diff(sample(time, out, np.append(edges, edges[-1] + period) - lead))
+    if bits.min() == bits.max():
+        raise RecordError(f"level {level} has no {'zero' if bits[0] else 'one'} to fit the packet step to")
+    (charge, step), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(bits), -bits]), rises, rcond=None)
+    if step <= 0:
+        raise RecordError(f"level {level} fits a packet step of {step:.4g} V")
+    return charge / step
+
+
 def fit_transfer(currents, densities):
     """Best-fit line of density against current, and the figures taken from it."""
     currents = np.asarray(currents, dtype=float)

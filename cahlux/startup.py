@@ -52,7 +52,7 @@ RECORD = ["out", "bs", "vth", "sum"]
 
 def record_deck(bench, parameters, solver):
     """A start-up deck with the sign-off blocks in place of the cells' includes."""
-    replace = [(".include ../cells/cahlux.spice", trim.top_cell())]
+    replace = [(".include ../cells/cahlux4.spice", trim.top_cell())]
     replace += [(f".param {old}", f".param {new}") for old, new in parameters]
     deck = block_deck(bench, replace)
     if solver == "klu":

@@ -29,6 +29,7 @@ PERIOD = 200e-9
 FIRST_EDGE = 10e-9
 SETTLE_CYCLES = 10
 SEARCH_CYCLES = 40
+IDLE_CHANNELS = (1, 2, 3)
 
 # NGSPICE SLOTS
 # Command benches together run at most this many ngspice, which leaves two of the eight
@@ -57,15 +58,35 @@ def schedule(count, levels=LEVELS, settle=SETTLE_CYCLES):
 
 
 def drawn_top():
-    """True where the sign-off netlist is the drawn top, extracted flat with its routes."""
+    """The drawn top that the sign-off netlist holds, extracted flat with its routes, or None."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return re.search(r"^\.subckt\s+cahlux\s", text, re.IGNORECASE | re.MULTILINE) is not None
+    found = re.search(r"^\.subckt\s+(cahlux4?)\s", text, re.IGNORECASE | re.MULTILINE)
+    return found.group(1).lower() if found else None
 
 
 def top_cell():
-    """The top subcircuit without its includes, whose blocks come from the sign-off netlist."""
-    lines = (ROOT / "cells" / "cahlux.spice").read_text().splitlines()
+    """The four-channel top and the modulator without their includes, whose blocks come from
+    the sign-off netlist."""
+    lines = []
+    for name in ("cahlux", "cahlux4"):
+        lines += (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def surroundings():
+    """The top's subcircuits, the bench around them, and the integrator output and summing
+    node as the bench names them.
+
+    A drawn top carries its own routes, so it gets no route estimates. In the flat
+    four-channel top the modulator's output is the net xmod_out. Elsewhere the modulator
+    sits in the four-channel top on channel 0.
+    """
+    top = drawn_top()
+    if top == "cahlux4":
+        return "", "four_channel.inc", "xdut.xmod_out", "xdut.sum"
+    if top == "cahlux":
+        return "", "drawn_top.inc", "xdut.out", "pd"
+    return top_cell(), "whole_circuit.inc", "xdut.xmod.out", "xdut.sum"
 
 
 def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
@@ -78,15 +99,24 @@ def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(code, count, levels, name, settle=SETTLE_CYCLES):
+def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None):
+    """A whole-circuit deck on channel 0. idle gives the idle channels' photocurrent at each
+    level, and their photodiode voltages are then written to a record of their own."""
     stop = FIRST_EDGE + len(levels) * (settle + count) * PERIOD + PERIOD
-    # The drawn top carries its own routes, so it gets no route estimates.
-    top, surroundings = ("", "dut.inc") if drawn_top() else (top_cell(), "whole_circuit.inc")
+    top, bench, out, summing = surroundings()
+    idle_sources = idle_vectors = idle_record = ""
+    if idle is not None:
+        wave = photocurrent(count, idle, settle)
+        idle_sources = "".join(f"IIDLE{n} pd{n} 0 {wave}\n" for n in IDLE_CHANNELS)
+        idle_vectors = "".join(f" pd{n}" for n in IDLE_CHANNELS)
+        idle_record = "".join(f"let idle{n} = v(pd{n})\n" for n in IDLE_CHANNELS)
+        idle_record += f"wrdata {name}_idle.dat" + "".join(f" idle{n}" for n in IDLE_CHANNELS) + "\n"
+    grounded = " ".join(f"v({node})=0" for node in dict.fromkeys((summing, "pd")))
     return f"""whole-circuit run at code {code:04b}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 {top}
-.include {ROOT / 'benches' / surroundings}
+.include {ROOT / 'benches' / bench}
 * KLU, as in pd_bias
 .options klu
 
@@ -95,16 +125,16 @@ RAVDD avdd_source avdd 0.5
 VDVDD dvdd_source 0 {{vdd}}
 RDVDD dvdd_source dvdd 0.5
 IPD pd 0 {photocurrent(count, levels, settle)}
-.ic v(xdut.out)=0.75 v(pd)=0
+{idle_sources}.ic v({out})=0.75 {grounded}
 
 .control
 set num_threads=1
 alterparam code={code}
 reset
-save xdut.out bs trim3 trim2 trim1 trim0
+save {out} bs trim3 trim2 trim1 trim0{idle_vectors}
 tran 5n {stop:.6g}
-linearize xdut.out bs trim3 trim2 trim1 trim0
-let out = v(xdut.out)
+linearize {out} bs trim3 trim2 trim1 trim0{idle_vectors}
+let out = v({out})
 let bs = v(bs)
 let trim3 = v(trim3)
 let trim2 = v(trim2)
@@ -113,7 +143,7 @@ let trim0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat out bs trim3 trim2 trim1 trim0
-.endc
+{idle_record}.endc
 .end
 """
 
@@ -157,10 +187,10 @@ def run_deck(folder, name, text):
     return result.stdout
 
 
-def run_levels(folder, code, count, levels=LEVELS, name=None, settle=SETTLE_CYCLES):
+def run_levels(folder, code, count, levels=LEVELS, name=None, settle=SETTLE_CYCLES, idle=None):
     """Run the whole circuit at one code, and return its record."""
     name = name or f"code{code:02d}_{count}"
-    run_deck(folder, name, deck(code, count, levels, name, settle))
+    run_deck(folder, name, deck(code, count, levels, name, settle, idle))
     return folder / f"{name}.dat"
 
 

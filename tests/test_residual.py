@@ -103,3 +103,23 @@ def test_report_prints_the_figures(ideal, capsys):
     for name in ("inl_pct", "full_scale_ua", "range_ua", "out_min_v", "out_max_v"):
         assert f"{name} = " in printed
     assert printed.count("level ") == len(LEVELS)
+
+
+# FITTED PACKET STEP
+
+def test_fitted_density_does_not_rest_on_the_nominal_step(ideal):
+    schedule = read_schedule(ideal / "modulator_dc.schedule", residual.SCHEDULE_KEYS)
+    time, waves = read_waveforms(ideal / "modulator_dc.dat", ["out", "bs"])
+    wrong = dict(schedule, step_v=[schedule["step_v"][0] * 1.05])
+    for level, current in enumerate(LEVELS):
+        exact = current / 6e-6
+        assert residual.fitted_density(time, waves["out"], waves["bs"], wrong, level) == pytest.approx(exact, abs=1e-6)
+
+
+def test_fitted_density_needs_both_decisions(tmp_path):
+    time, out, bits = modulator_record([0.0], full_scale=6e-6)
+    write_record(tmp_path, "modulator_dc", time, out, bits, [0.0])
+    schedule = read_schedule(tmp_path / "modulator_dc.schedule", residual.SCHEDULE_KEYS)
+    time, waves = read_waveforms(tmp_path / "modulator_dc.dat", ["out", "bs"])
+    with pytest.raises(RecordError):
+        residual.fitted_density(time, waves["out"], waves["bs"], schedule, 0)

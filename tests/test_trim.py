@@ -144,15 +144,26 @@ def netlist(tmp_path, monkeypatch):
 def test_leaf_netlists_get_the_top_and_the_route_estimates(netlist):
     netlist.write_text(".subckt cahluxbias a b\n.ends\n.subckt comparator avdd vss inp inn clk outp outn\n.ends\n")
     text = trim.deck(0, 40, trim.LEVELS, "leaves")
-    assert ".subckt cahlux avdd" in text
-    assert "whole_circuit.inc" in text and "dut.inc" not in text
+    assert ".subckt cahlux avdd" in text and ".subckt cahlux4 avdd" in text
+    assert "whole_circuit.inc" in text and "drawn_top.inc" not in text
+    assert "v(xdut.xmod.out)" in text and "v(xdut.sum)=0" in text
 
 
 def test_the_drawn_top_gets_neither(netlist):
     netlist.write_text("* flat\n.SUBCKT cahlux avdd dvdd vss clk vref ibias pd bs trim3 trim2 trim1 trim0\n.ends\n")
     text = trim.deck(0, 40, trim.LEVELS, "top")
     assert ".subckt cahlux avdd" not in text
-    assert "dut.inc" in text and "whole_circuit.inc" not in text
+    assert "drawn_top.inc" in text and "whole_circuit.inc" not in text
+    assert "v(xdut.out)" in text and "xmod" not in text
+
+
+def test_the_drawn_four_channel_top_gets_its_own_bench(netlist):
+    netlist.write_text("* flat\n.subckt cahlux4 avdd dvdd vss clk vref ibias pd0 pd1 pd2 pd3 ch1 ch0 bs "
+                       "trim3 trim2 trim1 trim0\n.ends cahlux4\n")
+    text = trim.deck(0, 40, trim.LEVELS, "top4")
+    assert ".subckt cahlux avdd" not in text and ".subckt cahlux4 avdd" not in text
+    assert "four_channel.inc" in text and "drawn_top.inc" not in text and "whole_circuit.inc" not in text
+    assert "v(xdut.xmod_out)" in text and "v(xdut.sum)=0" in text
 
 
 def test_a_missing_netlist_fails(netlist):
