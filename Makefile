@@ -132,6 +132,11 @@ sequence: $(VENV)/stamp $(LAYOUT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH xargs -P 5 -L 1 sh -c \
 	  'signoff sim sweeps/sequence.toml $$0 --corner $$1 --out $(SEQUENCE)/$$0_$$1 > $(SEQUENCE)/$$0_$$1.log 2>&1; status=$$?; echo "== $$0 $$1"; cat $(SEQUENCE)/$$0_$$1/spec/$$0/$$1/command.log || status=1; exit $$status'
 
+# the switch sequence plot, from the M = 8 run at typical of make sequence
+.PHONY: sequence-plot
+sequence-plot: $(VENV)/stamp
+	$(VPY) tools/plot_sequence.py $(SEQUENCE)/sequence_m8_tt/spec/sequence_m8/tt/command.log doc/sequence.png
+
 # lowest SNDR of the trimmed window on the model bench's grid and on twice its full
 # scales and phases, from the last sign-off run's model parameters, once outside CI
 .PHONY: sndr-grid

@@ -131,18 +131,7 @@ def deck(channel, code, name, lead=LEAD, currents=CURRENTS, words=1):
     ch_edge = edge_time(switch) + CH_DELAY - CH_EDGE / 2
     sources = "".join(f"IPD{n or ''} pd{n or ''} 0 {current:g}\n" for n, current in enumerate(currents))
     grounded = " ".join(f"v({node})=0" for node in (summing, "pd", "pd1", "pd2", "pd3"))
-    return f"""whole-circuit visit of channel {channel} at code {code:04b}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-{top}
-.include {ROOT / 'benches' / bench}
-* KLU, as in pd_bias
-.options klu
-
-VAVDD avdd_source 0 {{vdd}}
-RAVDD avdd_source avdd 0.5
-VDVDD dvdd_source 0 {{vdd}}
-RDVDD dvdd_source dvdd 0.5
+    return f"""{trim.head(f"whole-circuit visit of channel {channel} at code {code:04b}", top, bench)}
 {sources}.ic v({out})={START} {grounded}
 
 .control

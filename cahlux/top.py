@@ -30,12 +30,12 @@ def measure(folder, run_levels=None):
     return low, high, trim.fit_levels(low, high, CODE, COUNT_CYCLES)["full_scale_ua"]
 
 
-def main():
+def main(run_levels=None, name="top"):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        low, high, full_scale = measure(folder)
+        low, high, full_scale = measure(folder, run_levels)
     except (RecordError, ValueError) as error:
-        print(f"top: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for level in (low, high):
         print(f"level {level['current'] * 1e6:.2f} uA: ones {level['ones']}, "

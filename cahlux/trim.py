@@ -99,6 +99,22 @@ def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
     return "pwl(" + " ".join(points) + ")"
 
 
+def head(title, top, bench):
+    """Title, models, netlist, the bench around the top, solver and supplies of a whole-circuit deck."""
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{top}
+.include {ROOT / 'benches' / bench}
+* KLU, as in pd_bias
+.options klu
+
+VAVDD avdd_source 0 {{vdd}}
+RAVDD avdd_source avdd 0.5
+VDVDD dvdd_source 0 {{vdd}}
+RDVDD dvdd_source dvdd 0.5"""
+
+
 def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None):
     """A whole-circuit deck on channel 0. idle gives the idle channels' photocurrent at each
     level, and their photodiode voltages are then written to a record of their own."""
@@ -112,18 +128,7 @@ def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None):
         idle_record = "".join(f"let idle{n} = v(pd{n})\n" for n in IDLE_CHANNELS)
         idle_record += f"wrdata {name}_idle.dat" + "".join(f" idle{n}" for n in IDLE_CHANNELS) + "\n"
     grounded = " ".join(f"v({node})=0" for node in dict.fromkeys((summing, "pd")))
-    return f"""whole-circuit run at code {code:04b}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-{top}
-.include {ROOT / 'benches' / bench}
-* KLU, as in pd_bias
-.options klu
-
-VAVDD avdd_source 0 {{vdd}}
-RAVDD avdd_source avdd 0.5
-VDVDD dvdd_source 0 {{vdd}}
-RDVDD dvdd_source dvdd 0.5
+    return f"""{head(f"whole-circuit run at code {code:04b}", top, bench)}
 IPD pd 0 {photocurrent(count, levels, settle)}
 {idle_sources}.ic v({out})=0.75 {grounded}
 

@@ -493,3 +493,48 @@ Drawn routes
   The shortest gap at fast fell from 2.30 to 2.28 ns on the schematic leaves.
   The SNDR row's lowest point rose from 58.9 dB (tt) to 59.5 dB (fast) with
   the model parameters that the new block runs gave.
+
+Four-channel front end
+----------------------
+
+- **Retiming flip-flops lost their state in the loop.** The first multiplexer
+  retimed ``ch`` with a transmission-gate master-slave flip-flop a bit. On its
+  own bench (20 ps steps) it held, but in the whole circuit (``modulator_dc``
+  at tt, 5 ns print step, KLU) it flipped to a wrong code for about 100 ns
+  after some falling edges of the delayed clock, 12 times in a 260-cycle
+  visit, with ``ch`` steady. The wrong channel's photodiode reached the
+  summing node, so linearity read 0.364% FS, crosstalk 1.47% FS and the
+  switch sequence's channel 1 word differed from the model by 0.78% FS. The
+  storage nodes float while both transmission gates of a stage are off, and
+  a slow delayed clock leaves them floating for a long time. Each bit is now
+  one latch that is transparent while the delayed clock is high, with a weak
+  keeper (4 um gate) that holds the node at all other times. The sequencer
+  changes ``ch`` within 10 ns of the rising edge, before the latch opens, and
+  keeps it for the whole cycle, so a latch retimes as the flip-flop did. The
+  same bench then read linearity 0.0011% FS and crosstalk 0.0025% FS at tt,
+  and the sequence agreed with the model within 0.09% FS. The cell also lost
+  16 devices.
+- **Keeper too strong at slow.** With a 1 um keeper and minimum pass gates
+  the latch node reached only 0.59 V at slow (1.62 V, -40 C) when ``ch`` rose,
+  and ``inmux`` found no switch edge. The pass gates went to 0.84 um and the
+  keeper to a 4 um gate, about twenty times weaker. All three corners then
+  moved the switches 11.7 to 17.8 ns after the edge on the schematic.
+- **The multiplexer bench changed ch in phase 2.** Its first stimulus moved
+  ``ch`` 150 ns after a rising edge, which a flip-flop takes at the next edge
+  but a latch passes at once while its clock is still high. The bench now
+  moves ``ch`` 2 ns after a rising edge, as the sequencer does.
+- **Crosstalk below the reading's floor.** Read as the difference of two
+  ``modulator_dc`` levels in different runs, the crosstalk at tt was 0.0045%
+  FS, and the same levels read with the fitted packet step in place of the
+  nominal one gave the same difference, so the step's error is not the cause.
+  With reltol 1e-5 the lit and dark levels of one run agree to 1e-6 in
+  density, and the block bench gives the idle switches 0.0002 nA of leakage at
+  tt, so the figure was numerical. The crosstalk now has a run of its own,
+  dark, lit and dark at 60 counted cycles (4 settling), and the lit level is
+  read against the mean of the two dark ones, with the fitted packet step.
+- **The multiplexer costs about 40% of a cycle.** With the flip-flop version
+  (124 devices) beside the modulator's 245, one ``pd_bias`` run at tt took
+  49 s of one thread against 35 s with a stub of eight switches. About 60% of
+  the rise comes from the devices alone and 40% from the time points around
+  the delayed clock edges (the same deck with the multiplexer's clock tied low
+  took 43 s).

@@ -212,7 +212,7 @@ After the second landing the plan gained the whole modulator drawn and the
 four-channel front end. The reviewer had the specification, the plan, the
 landed cells and their figures, and read the landing itself first. Findings 17
 to 22 bear on the landed design and are fixed. Findings 23 to 26 bear on the
-four-channel front end, which is not built yet, and are listed for it.
+four-channel front end and are fixed in it.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +267,11 @@ four-channel front end, which is not built yet, and are listed for it.
        typical only.
      - ``make cycle-cost``: an all-extracted cycle costs 1.11 to 1.23 times
        the schematic leaves' and the flat top 1.09 to 1.15 times. The leaf
-       configurations and the top run side by side in CI. The four-channel
-       front end is not built yet
+       configurations and both tops run side by side in CI. Every
+       whole-circuit bench runs ``cahlux4`` on channel 0, and the model bench
+       runs the switch sequence at M = 1 and typical. ``make sequence`` runs
+       the other corners and M = 8. CI time and the budget, which is not met,
+       are in the read-me
    * - The top's LVS would fail on the route estimates held in the cells
        (``cw_pad``, ``cw_comparator`` and twelve more in the clock generator,
        DAC driver and comparator).
@@ -284,24 +287,28 @@ four-channel front end, which is not built yet, and are listed for it.
        trapped on the summing node.
      - minor
      - Retime ``ch`` on ``clk`` delayed by 10 to 40 ns, inside phase 1.
-     - planned for the four-channel front end
+     - project rows ``select_retime_min`` and ``select_retime_max`` on the
+       ``inmux`` bench at every corner, and on the drawn block in its own
+       configuration
    * - The first word after a reset holds about 49% of its value, and a
        mode change off a word boundary spoils two words.
      - minor
      - Reset, a mode change and a fixed-channel change count as a switch,
        aligned to a word boundary, one word dropped.
-     - planned for the sequencer
+     - ``sequencer_bench`` (reset at start and mid-word, mode and
+       fixed-channel changes, M = 1, 3 and 8), ``sequencer_reset`` and the
+       planted sequencer fault
    * - The per-channel rate was given as 39.06 kS/s / (4 (1 + M)), which is
        the visit rate.
      - minor
      - A channel gives M words a visit, 8.68 kS/s at M = 8.
-     - planned for the sequencer's datasheet section
+     - the datasheet's four-channel section
    * - The T-switch rested on a leakage estimate about 3000 times too high
        (2 nA at fast and 85 C against about 1 pA per um at Vgs = 0 from the
        gm/ID table).
      - minor
      - One NMOS series switch. The leakage row stays.
-     - planned for the multiplexer
+     - project row ``idle_leakage`` at every corner
 
 Fourth review round
 -------------------

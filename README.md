@@ -280,7 +280,11 @@ of commit 7283be1, whose geometry every later commit keeps). Each route is a cap
 ground, and where it is 0.05 fF or more, a coupling to the summing node or the
 output. The benches place the groups on the nets they have. The summing
 node's route to the photodiode pad lies outside the IP and stays an estimate
-of 0.1 pF.
+of 0.1 pF. In the four-channel top the pad routes reach the multiplexer's
+inputs, and the summing node gains only a 1.85 um strap to the multiplexer,
+but the benches keep the estimate on the summing node, which loads the loop
+more. The routes of the four-channel top are not read from its extraction
+yet; its own row runs on the top extracted flat.
 
 | route | drawn | estimate before |
 |---|---|---|
@@ -308,8 +312,10 @@ cycle on the leaves' schematics, and CI is already over its wall-time budget
 schematics with the drawn routes. The core is extracted in every bench. Each
 leaf's own row runs on its extracted netlist, and the top's row on the top
 extracted flat. `make extracted` runs every row of `signoff/cahlux.toml` at the
-three corners with every leaf extracted. All 32 rows were met there, and its
-figures are in the note on the extracted rows in `doc/`.
+three corners with every leaf extracted. All 32 rows were met there on commit
+9da3a9b, before the multiplexer went into the benches, and its figures are in
+the note on the extracted rows in `doc/`. It has not been run on the
+four-channel top.
 
 `make cycle-cost` times the top's bench one run at a time on this machine. On
 commit 7283be1, where the bench ran two runs of 122 cycles side by side:
@@ -340,7 +346,7 @@ make test       # tests of the measurement code
 `make convert` builds the core's layout, then prints the ones-density of each
 level, counted with the residual integrator charge, and the best-fit full
 scale, range and linearity. The run is kept in `build/convert`. `make test`
-runs 186 tests and one listed miss: the ideal first-order loop under the
+runs 210 tests and one listed miss: the ideal first-order loop under the
 conditions of the column-level paper ("A Prototype CMOS Image Sensor with a
 Column-Level Modulation Architecture", section on the SQNR of the first-order
 1-bit modulator) averages 48.4 dB over 32 tone phases, 3.8 dB under the
@@ -351,7 +357,7 @@ behavioural 48 dB.
 `make tables` regenerates the gm/ID, switch and inverter-delay tables in
 `tables/` that the devices were sized from. `make sweep` runs the model over
 full scales of 4.8 to 7.0 uA at the typical parameters and redraws
-`doc/sndr_full_scale.png`, `make flow` takes the decimator through the flow
+`doc/sndr_full_scale.png`, `make flow` takes the decimator and the sequencer through the flow
 into `build/flow`, `make offsets` runs 30 mismatch samples of the comparator's
 trip point at each corner, `make trim-count` runs the trim search from bit counts, `make power-up-check`
 holds the start-up bound against one full record at slow and runs it under
@@ -360,25 +366,29 @@ KLU, `make sndr-grid` reads the SNDR window on twice the model bench's grid, and
 plots from the last `signoff run signoff/cahlux.toml`. `make extracted` runs every
 row of the whole circuit with every leaf extracted, and `make cycle-cost` times
 a whole-circuit cycle on schematic leaves, extracted leaves and the flat top.
+`make sequence` runs the switch sequence on transistors against the model at
+slow and fast and at M = 8, and `make sequence-plot` draws `doc/sequence.png`
+from its M = 8 run at typical.
 CI runs `.ci/run`, which builds the layout, then runs the tests and the
 configurations of the drawn blocks (`integrator`, `bias`, `comparator`,
-`srlatch`, `clockgen`, `dacdrive` and `top`, each with DRC, LVS and its own
-rows) beside `signoff run signoff/cahlux.toml`, and prints the longest run of
-each bench, the pending list, and its own wall and CPU time.
+`srlatch`, `clockgen`, `dacdrive`, `inmux` and both tops, `top` and
+`cahlux4`, each with DRC, LVS and its own rows) beside `signoff run
+signoff/cahlux.toml`, and prints the longest run of each bench, the pending
+list, and its own wall and CPU time.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a block, devices only: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, and the top `cahlux` |
-| `benches/` | ngspice testbenches, one a row group or a block, the whole-circuit sources in `dut.inc`, with the route loads added in `whole_circuit.inc`, and the route loads between the blocks in `routes.inc` (generated) |
-| `cahlux/` | measurement code that the benches call after each run, the DC transfer bench, the trim search and its bit-count reading, the model bench, the offset bench's reading, the spectrum and SNDR code and the model's sweep of full scale |
-| `model/` | real-number SystemVerilog model of the modulator and its tone testbench |
-| `rtl/` | the sinc-squared decimator |
-| `flow/` | the decimator's stock ORFS configuration, constraints and flow script |
-| `layout/` | gdstk scripts: `devices` (MOS, taps, vias), the core (`ota`, `capacitors`, `switches`, `integrator`), the leaves (`bias`, `comparator`, `srlatch`, `clockgen`, `dacdrive`) and the top `cahlux` |
+| `cells/` | one subcircuit a block, devices only: `bias`, `ota`, `dac`, `integrator`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, `inmux`, the top `cahlux` and the four-channel top `cahlux4` |
+| `benches/` | ngspice testbenches, one a row group or a block, the whole-circuit sources in `dut.inc`, the four-channel top on its photodiodes and channel select in `four_channel.inc`, with the route loads added in `whole_circuit.inc`, and the route loads between the blocks in `routes.inc` (generated) |
+| `cahlux/` | measurement code that the benches call after each run, the DC transfer bench, the trim search and its bit-count reading, the model bench, the switch sequence, the offset bench's reading, the spectrum and SNDR code and the model's sweep of full scale |
+| `model/` | real-number SystemVerilog model of the modulator and of the four-channel part, with the tone and visit testbenches |
+| `rtl/` | the sinc-squared decimator, the channel sequencer and the readout top that holds both |
+| `flow/` | the readout's stock ORFS configuration, constraints and flow script |
+| `layout/` | gdstk scripts: `devices` (MOS, taps, vias), the core (`ota`, `capacitors`, `switches`, `integrator`), the leaves (`bias`, `comparator`, `srlatch`, `clockgen`, `dacdrive`, `inmux`), the top `cahlux` and the four-channel top `cahlux4` |
 | `signoff/` | the sign-off configurations of the whole circuit, each drawn block and the top, the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossings, the comparator's offset spread, the trim from bit counts, the start-up check and the cost of a cycle |
+| `sweeps/` | configurations of the runs outside CI: crossings, the comparator's offset spread, the trim from bit counts, the start-up check, the cost of a cycle and the switch sequence |
 | `tables/` | generated sizing tables |
 | `tests/` | tests of the measurement code, the bitstream cases they read in `tests/cases/` (written by `make_cases.py`, listed with their expected figures in `cases.toml`), figures typed in from a reference paper in `tests/fixtures/`, and planted faults in `tests/faults/` |
 | `tools/` | generators of the sizing tables, the plots in `doc/` and the route loads, and CI's run-time reading |
@@ -431,7 +441,9 @@ Before the leaves were drawn, clean-clone runs of one commit here took 552 to
 spread by over 30%.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
-by `make crossings`. Their figures are in the crossing-runs note in `doc/`.
+by `make crossings`. Their figures are in the crossing-runs note in `doc/`,
+and come from the single-channel top, before the multiplexer went into the
+benches. They have not been run on the four-channel top.
 The comparator's offset spread (`make offsets`, about 26 CPU-minutes a
 corner), the trim from bit counts (`make trim-count`, 30 to 40 minutes of one
 thread a corner), the start-up check (`make power-up-check`) and the SNDR grid
