@@ -18,14 +18,16 @@ COUNT_CYCLES = 120
 # CROSSTALK
 # Channel 0 at mid scale, dark, with the three idle photodiodes at full current, and dark
 # again, in a run of its own beside the transfer's. The lit level is read against the mean
-# of the two dark ones, which takes out the slow drift of a run, and each density comes from
-# the fitted packet step, so the nominal step's error does not enter the difference.
+# of the two dark ones, each with the fitted packet step. At the default tolerance two dark
+# levels of one run differ by up to 0.014% FS, so this run takes reltol 1e-4, where they
+# agree within 0.0015% FS in 20 counted cycles.
 MID = LEVELS[2]
 IDLE_CURRENT = 5e-6
 CROSSTALK_LEVELS = (MID, MID, MID)
 CROSSTALK_IDLE = (0.0, IDLE_CURRENT, 0.0)
-CROSSTALK_CYCLES = 60
+CROSSTALK_CYCLES = 20
 CROSSTALK_SETTLE = 4
+CROSSTALK_RELTOL = 1e-4
 
 # RUNS
 # Two, two and one level side by side, so that one corner's longest run is 244 cycles in
@@ -45,7 +47,7 @@ def measure(folder, run_levels=None):
 
     def cross():
         record = run_levels(folder, CODE, CROSSTALK_CYCLES, CROSSTALK_LEVELS, "crosstalk", CROSSTALK_SETTLE,
-                            CROSSTALK_IDLE)
+                            CROSSTALK_IDLE, CROSSTALK_RELTOL)
         return crosstalk(record, folder / "crosstalk_idle.dat")
 
     with ThreadPoolExecutor(len(PARTS) + 1) as pool:

@@ -99,15 +99,16 @@ def photocurrent(count, levels=LEVELS, settle=SETTLE_CYCLES):
     return "pwl(" + " ".join(points) + ")"
 
 
-def head(title, top, bench):
+def head(title, top, bench, reltol=None):
     """Title, models, netlist, the bench around the top, solver and supplies of a whole-circuit deck."""
+    options = "klu" if reltol is None else f"klu reltol={reltol:g}"
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 {top}
 .include {ROOT / 'benches' / bench}
 * KLU, as in pd_bias
-.options klu
+.options {options}
 
 VAVDD avdd_source 0 {{vdd}}
 RAVDD avdd_source avdd 0.5
@@ -115,7 +116,7 @@ VDVDD dvdd_source 0 {{vdd}}
 RDVDD dvdd_source dvdd 0.5"""
 
 
-def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None):
+def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None, reltol=None):
     """A whole-circuit deck on channel 0. idle gives the idle channels' photocurrent at each
     level, and their photodiode voltages are then written to a record of their own."""
     stop = FIRST_EDGE + len(levels) * (settle + count) * PERIOD + PERIOD
@@ -128,7 +129,7 @@ def deck(code, count, levels, name, settle=SETTLE_CYCLES, idle=None):
         idle_record = "".join(f"let idle{n} = v(pd{n})\n" for n in IDLE_CHANNELS)
         idle_record += f"wrdata {name}_idle.dat" + "".join(f" idle{n}" for n in IDLE_CHANNELS) + "\n"
     grounded = " ".join(f"v({node})=0" for node in dict.fromkeys((summing, "pd")))
-    return f"""{head(f"whole-circuit run at code {code:04b}", top, bench)}
+    return f"""{head(f"whole-circuit run at code {code:04b}", top, bench, reltol)}
 IPD pd 0 {photocurrent(count, levels, settle)}
 {idle_sources}.ic v({out})=0.75 {grounded}
 
@@ -192,10 +193,10 @@ def run_deck(folder, name, text):
     return result.stdout
 
 
-def run_levels(folder, code, count, levels=LEVELS, name=None, settle=SETTLE_CYCLES, idle=None):
+def run_levels(folder, code, count, levels=LEVELS, name=None, settle=SETTLE_CYCLES, idle=None, reltol=None):
     """Run the whole circuit at one code, and return its record."""
     name = name or f"code{code:02d}_{count}"
-    run_deck(folder, name, deck(code, count, levels, name, settle, idle))
+    run_deck(folder, name, deck(code, count, levels, name, settle, idle, reltol))
     return folder / f"{name}.dat"
 
 

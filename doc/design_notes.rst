@@ -529,9 +529,15 @@ Four-channel front end
   nominal one gave the same difference, so the step's error is not the cause.
   With reltol 1e-5 the lit and dark levels of one run agree to 1e-6 in
   density, and the block bench gives the idle switches 0.0002 nA of leakage at
-  tt, so the figure was numerical. The crosstalk now has a run of its own,
-  dark, lit and dark at 60 counted cycles (4 settling), and the lit level is
-  read against the mean of the two dark ones, with the fitted packet step.
+  tt, so the figure was numerical. The crosstalk got a run of its own, dark,
+  lit and dark at 60 counted cycles (4 settling), with the lit level read
+  against the mean of the two dark ones and the fitted packet step. In the
+  clean-clone run of commit dddedfa that read 0.0023 to 0.0102% FS, over the
+  0.01% limit at fast, and the two dark levels of one run differed by up to
+  0.014% FS, so the default tolerance itself sets the floor. At reltol 1e-4
+  with 20 counted cycles the crosstalk read 0.00005% FS at fast and 0.0005% FS
+  at tt, and the dark levels agreed within 0.0015% FS, at about the cost of
+  the 60-cycle run. The crosstalk run now takes that tolerance.
 - **The multiplexer costs about 40% of a cycle.** With the flip-flop version
   (124 devices) beside the modulator's 245, one ``pd_bias`` run at tt took
   49 s of one thread against 35 s with a stub of eight switches. About 60% of

@@ -15,8 +15,8 @@ def fake_runs(full_scale, spoil=None, leak=0.0, clamp_ohm=2e3, idle_record=True)
     """
     calls = []
 
-    def run_levels(folder, code, count, levels, name, settle, idle=None):
-        calls.append((code, count, tuple(levels), settle, idle))
+    def run_levels(folder, code, count, levels, name, settle, idle=None, reltol=None):
+        calls.append((code, count, tuple(levels), settle, idle, reltol))
         seen = [level + leak * 3 * (idle[n] if idle else 0.0) for n, level in enumerate(levels)]
         time, out, bits = modulator_record(seen, full_scale=full_scale, settle=settle, count=count)
         record = synthetic.write_trim_record(folder / f"{name}.dat", time, out, bits, code)
@@ -38,7 +38,7 @@ def fake_runs(full_scale, spoil=None, leak=0.0, clamp_ohm=2e3, idle_record=True)
 def test_three_runs_give_the_five_levels_in_order(tmp_path):
     run_levels, calls = fake_runs(6.0e-6)
     (levels, fit), _ = transfer.measure(tmp_path, run_levels)
-    transfer_calls = [call for call in calls if call[4] is None]
+    transfer_calls = [call for call in calls if call[4] is None and call[5] is None]
     assert sorted(call[2] for call in transfer_calls) == [(0.5e-6, 1.5e-6), (2.5e-6, 3.5e-6), (4.5e-6,)]
     assert all(call[0] == 0 and call[1] == 120 and call[3] == 2 for call in transfer_calls)
     assert [level["current"] for level in levels] == list(transfer.LEVELS)
@@ -49,7 +49,7 @@ def test_three_runs_give_the_five_levels_in_order(tmp_path):
 def test_the_crosstalk_run_is_dark_lit_dark_at_mid_scale(tmp_path):
     run_levels, calls = fake_runs(6.0e-6)
     transfer.measure(tmp_path, run_levels)
-    assert [call[1:] for call in calls if call[4] is not None] == [(60, (2.5e-6,) * 3, 4, (0.0, 5e-6, 0.0))]
+    assert [call[1:] for call in calls if call[4] is not None] == [(20, (2.5e-6,) * 3, 4, (0.0, 5e-6, 0.0), 1e-4)]
 
 
 def test_crosstalk_and_idle_clamp(tmp_path):
@@ -86,7 +86,7 @@ def test_main_prints_the_figures_and_fails_on_a_failed_run(tmp_path, monkeypatch
                  "crosstalk_pct", "idle_clamp_mv"):
         assert f"{name} = " in printed
 
-    def failed(folder, code, count, levels, name, settle, idle=None):
+    def failed(folder, code, count, levels, name, settle, idle=None, reltol=None):
         raise RecordError(f"ngspice failed on {name}")
 
     monkeypatch.setattr(trim, "run_levels", failed)

@@ -169,3 +169,9 @@ def test_the_drawn_four_channel_top_gets_its_own_bench(netlist):
 def test_a_missing_netlist_fails(netlist):
     with pytest.raises(FileNotFoundError):
         trim.deck(0, 40, trim.LEVELS, "none")
+
+
+def test_a_run_can_take_a_tighter_tolerance(netlist):
+    netlist.write_text(".subckt comparator avdd vss inp inn clk outp outn\n.ends\n")
+    assert ".options klu\n" in trim.deck(0, 20, trim.LEVELS, "plain")
+    assert ".options klu reltol=0.0001\n" in trim.deck(0, 20, trim.LEVELS, "tight", reltol=1e-4)
