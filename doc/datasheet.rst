@@ -149,7 +149,9 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and
 fast (ff, 1.98 V, 85 C, low R and C). Every figure comes from
 ``signoff run signoff/cahlux.toml`` as ``.ci/run`` ran it in a clean clone of
-commit 9a7f27e, from the bench named in each row. The source
+commit 6595947, from the bench named in each row. The whole-circuit benches
+run the four-channel part on channel 0, so every figure is measured through
+the multiplexer, and the loop-gain bench carries its load. The source
 column says whether a figure comes from the real-number model, from
 transistors with the integrator core extracted from its layout (capacitance
 only) and the other blocks as schematics ("extracted core"), or from the
@@ -186,9 +188,9 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
      - extracted core
    * - DC linearity, five levels
      - code 0000, at most 1%
-     - 0.008
-     - 0.013
-     - 0.006
+     - 0.001
+     - 0.014
+     - 0.005
      - % of 5 uA
      - modulator_dc
      - extracted core
@@ -203,7 +205,7 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
    * - Trimmed full scale
      - 5.22 to 5.38 uA
      - 5.26
-     - 5.25
+     - 5.24
      - 5.32
      - uA
      - trim
@@ -243,16 +245,16 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
    * - Transistors' full scale at that code
      - fitted to five levels
      - 5.257
-     - 5.248
-     - 5.318
+     - 5.246
+     - 5.319
      - uA
      - model
      - extracted core
    * - Model against transistors
      - five DC levels, the model's code, at most 0.5%
-     - 0.07
-     - 0.18
-     - 0.43
+     - 0.08
+     - 0.25
+     - 0.44
      - % of 5 uA
      - model
      - model and extracted core
@@ -266,17 +268,17 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
      - extracted core
    * - Ones-density with the light off
      - at least 0.25%
-     - 1.05
-     - 0.98
-     - 0.96
+     - 1.07
+     - 1.00
+     - 0.97
      - %
      - pd_bias
      - extracted core
    * - Photodiode node from its bias
      - 0 and 5 uA, at most 20 mV
-     - 7.23
-     - 6.12
-     - 8.13
+     - 7.86
+     - 6.76
+     - 8.79
      - mV
      - pd_bias
      - extracted core
@@ -290,9 +292,9 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
      - extracted core
    * - Start-up after the supply ramp
      - bound over the ramp's states, at most 100 us
-     - 46.9
-     - 52.8
-     - 47.5
+     - 46.6
+     - 51.6
+     - 47.1
      - us
      - power_up
      - extracted core
@@ -306,17 +308,17 @@ the code that it finds on its own predicted full scales, 1000, 1110 and 0000.
      - extracted core
    * - Phase margin, integrating phase
      - at least 60 deg
-     - 73.9
-     - 72.8
-     - 72.3
+     - 75.7
+     - 75.2
+     - 74.1
      - deg
      - ota_loop
      - extracted core
    * - Phase margin, sampling phase
      - at least 45 deg
-     - 54.6
-     - 50.0
-     - 56.1
+     - 58.2
+     - 54.3
+     - 59.6
      - deg
      - ota_loop
      - extracted core
@@ -474,18 +476,214 @@ on cells and nets.
      - fast
      - Unit
    * - Worst setup slack
-     - 137.2
-     - 138.9
+     - 8.31
+     - 9.35
      - ns
    * - Worst hold slack
-     - 0.42
+     - 0.49
      - 0.11
      - ns
 
-The router left no DRC violation, and the timing sessions applied a derate of
-5% early and late on cells and nets. Synthesis gives 83 flip-flops, placed in
-a core of 90 by 90 um. ``decimator_sim`` checked 408 words with no failure and
+The flow takes the decimator together with the channel sequencer, as the
+readout block of the four-channel part, and the slacks above are the
+readout's (the setup path is the sequencer's ``ch`` output). The router left
+no DRC violation, and the timing sessions applied a derate of 5% early and
+late on cells and nets. ``decimator_sim`` checked 408 words with no failure and
 no unknown output after reset.
+
+Four-channel front end
+----------------------
+
+``cahlux4`` holds ``cahlux`` unchanged and the input multiplexer ``inmux`` in
+front of its summing node. Each of the four photodiodes has a 6 um NMOS series
+switch to the summing node and a 6 um NMOS clamp to ground. The selected
+photodiode sits on the virtual ground and the idle ones on their clamps, so
+none charges up, and a switch moves only the summing-node offset times the
+photodiode capacitance. With ``ch`` at 00 the part is the single-channel
+modulator on ``pd0``, and every electrical characteristic above is measured
+that way, through the multiplexer.
+
+``ch`` is retimed by one latch a bit, open while ``clk`` delayed by 10 to
+40 ns is high, so the switches move inside phase 1 after plate B has left the
+summing node. ``ch`` must settle within 10 ns of the rising edge of ``clk``
+and hold for the rest of the cycle, which the sequencer's timing gives. The
+switches break before they make: the old series switch opens before its clamp
+closes, and the new clamp opens before its series switch closes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``avdd``, ``dvdd``, ``vss``, ``clk``, ``vref``, ``ibias``, ``bs``, ``trim[3:0]``
+     -
+     - as the single-channel part
+   * - ``pd0`` to ``pd3``
+     - analog
+     - photodiode cathodes (anodes on the substrate)
+   * - ``ch[1:0]``
+     - input
+     - channel number on ``dvdd``
+
+The sequencer (``rtl/sequencer.sv``) sits beside the decimator in
+``rtl/readout.sv``, which the flow takes as one block. It moves ``ch`` on the
+edge of the last decision of a word, every 1 + M words. The decision after
+that edge holds the switch and belongs to no word, the next word mixes two
+channels and is dropped, and the M words after it are kept and tagged. Reset,
+a change of ``fixed`` and a change of ``fixed_channel`` count as a switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``, ``reset``, ``bitstream``
+     - input
+     - as the decimator
+   * - ``fixed``
+     - input
+     - high to hold ``fixed_channel`` in place of the scan
+   * - ``fixed_channel[1:0]``
+     - input
+     - the channel held
+   * - ``visit_words[3:0]``
+     - input
+     - M, words kept a visit, 1 to 8
+   * - ``ch[1:0]``
+     - output
+     - to ``cahlux4``, settled within 10 ns of the edge
+   * - ``word[14:0]``, ``valid``
+     - output
+     - kept word and its one-clock strobe
+   * - ``tag[1:0]``
+     - output
+     - channel of the kept word
+
+Each channel gives M words a visit, so a channel's word rate is
+M x 39.06 / (4 (1 + M)) kS/s: 4.88 kS/s at M = 1 and 8.68 kS/s at M = 8.
+
+The rows below come from the same clean-clone run of commit 6595947. The
+switch error is read on the model, with each corner's block parameters and the
+switch charge that the ``inmux`` bench measures, and the switch sequence is run
+on transistors at typical and compared with the model word by word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Bench
+     - Source
+   * - Crosstalk of the idle channels
+     - channel 0 at 2.5 uA, idle at 5 uA, at most 0.01% FS
+     - 0.0001
+     - 0.0002
+     - 0.0006
+     - % FS
+     - modulator_dc
+     - extracted core
+   * - Idle photodiode on its clamp
+     - 5 uA, at most 20 mV
+     - 0.63
+     - 0.62
+     - 0.72
+     - mV
+     - modulator_dc
+     - extracted core
+   * - Switch error, first kept word
+     - 5 to 0.5 uA, at most 0.1% FS
+     - 0.0096
+     - 0.0024
+     - 0.0089
+     - % FS
+     - model
+     - model
+   * - Switch sequence, model against transistors
+     - M = 1, at most 0.5% FS
+     - 0.09
+     -
+     -
+     - % FS
+     - model
+     - model and extracted core
+   * - On-resistance of a series switch
+     - 5 uA, at most 200 ohm
+     - 128.2
+     - 126.3
+     - 125.8
+     - ohm
+     - inmux
+     - drawn multiplexer, extracted
+   * - Idle switches' leakage into the summing node
+     - summing node 10 mV off, at most 1 nA
+     - 0.0002
+     - 0.0001
+     - 0.0059
+     - nA
+     - inmux
+     - schematic
+   * - Load on the summing node
+     - at most 50 fF
+     - 23.8
+     - 25.2
+     - 22.1
+     - fF
+     - inmux
+     - schematic
+   * - Switch edge after the rising clock edge
+     - 10 to 40 ns
+     - 13.4 to 14.4
+     - 16.2 to 17.8
+     - 11.7 to 12.4
+     - ns
+     - inmux
+     - schematic
+   * - Break before make
+     - at least 0.2 ns
+     - 0.64
+     - 1.19
+     - 0.44
+     - ns
+     - inmux
+     - schematic
+   * - Switch charge into the summing node
+     - one select change
+     - -0.44
+     - -1.29
+     - -0.15
+     - fC
+     - inmux
+     - schematic
+
+Outside CI, ``make sequence`` ran the sequence at slow and fast and at M = 8
+(switch-sequence note). On transistors the first kept word after the switch
+sat within 0.018% FS of the channel's settled words at every corner. The model
+matched the transistors' words within 0.28% FS at tt and slow, and within
+0.53% FS at fast, where its full scale reads low.
+
+.. image:: sequence.png
+
+The readout (decimator and sequencer) goes through the flow as one block of
+123 flip-flops in a core of 105 by 105 um. Its worst setup slack is 8.31 ns at
+slow and 9.35 ns at fast, on the path to ``ch``, which must settle within
+10 ns of the edge. Its worst hold slack is 0.49 ns at slow and 0.11 ns at fast.
+``sequencer_sim`` runs the readout behind the four-channel model in Icarus and
+checks 344 kept words against a direct convolution, with their tags and the
+dropped words, through resets, mode and channel changes and M of 1, 3 and 8.
+It found no failure and no unknown output after reset.
+
+The drawn ``cahlux4`` keeps the 249 by 324 um of ``cahlux``: the multiplexer
+(115.5 by 20.4 um, turned a quarter) sits inside the modulator's outline
+beside the summing-node trunk. Extracted flat, it matches its schematic and
+gives a conversion gain of 6.094 uA on channel 0 at tt.
+
+.. image:: cahlux4_layout.png
 
 Layout
 ------

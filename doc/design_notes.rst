@@ -463,6 +463,19 @@ CI time
   CPU-minutes, longest run the ``model`` bench at tt, 301 s, within the
   spread of runs here.
 
+  The four-channel part put the multiplexer (108 devices beside the
+  modulator's 245) into every whole-circuit run, added the crosstalk run
+  (three levels of 24 cycles at reltol 1e-4 a corner) and the switch
+  sequence's four visits of 260 cycles at tt. The clean-clone run of commit
+  dddedfa took 1016 s and 112 CPU-minutes, longest run ``modulator_dc`` at
+  tt, 747 s. Commit 6595947, with the crosstalk run at 20 counted cycles in
+  place of 60, took 996 s and 104 CPU-minutes, longest run the ``model``
+  bench at tt, 696 s, most of it waiting for ngspice slots. At 3.5 times that
+  is 58 minutes, 364 CPU-minutes and 40.6 minutes for one bench, so no part
+  of the budget holds and the longest bench would pass signoff's 30-minute
+  time-out on the slowest machine. The whole-circuit cycles went from about
+  4400 to about 5600, and each costs about 40% more.
+
 Drawn routes
 ------------
 

@@ -70,8 +70,8 @@ that the ``sequence_agreement`` row allows at typical. The difference grows
 with the current, so it is the model's full scale rather than the switch: the
 model takes it from ``dac_settle``'s reading of the integrating capacitance
 two cycles after a light step, which reads low at fast (the drawn-routes note
-in the design notes), and the DC ``model_agreement`` row at fast reads 0.43%
-FS for the same reason. The row is held at typical only, as CI runs it, and
+in the design notes), and the DC ``model_agreement`` row at fast read 0.44%
+FS for the same reason in the clean-clone run of commit 6595947. The row is held at typical only, as CI runs it, and
 this miss at fast stands in the pending list.
 
 A visit of 260 cycles took 204 to 1110 s and one of 1156 cycles 773 to 1763 s,

@@ -5,9 +5,11 @@ microcontroller, for reflective encoders and proximity sensing. It is a
 first-order, 1-bit, charge-balancing sigma-delta modulator clocked at 5 MHz.
 Its ones-density tracks a photodiode current of 0 to 5 uA, and a sinc-squared
 decimator turns the stream into 15-bit words at 39.06 kS/s (OSR 128, 19.53 kHz
-band). The datasheet, `doc/datasheet.rst`, gives the pins, operating
-conditions, electrical characteristics at each corner, the trim procedure and
-the main curves.
+band). The four-channel part, `cahlux4`, puts an input multiplexer in front
+of the summing node, and a sequencer beside the decimator steps it through
+four photodiodes. The datasheet, `doc/datasheet.rst`, gives the pins,
+operating conditions, electrical characteristics at each corner, the trim
+procedure and the main curves.
 
 The photodiode sits on the virtual ground of a switched-capacitor integrator
 built around a PMOS-input folded-cascode OTA with a 4 pF MIM integrating
@@ -104,35 +106,36 @@ either reading (trim-count note in `doc/`, runs made before the KLU solver).
 ## Results
 
 Every figure below comes from `signoff run signoff/cahlux.toml` as `.ci/run`
-ran it in a clean clone of commit 9a7f27e with an empty HOME, at the three
+ran it in a clean clone of commit 6595947 with an empty HOME, at the three
 corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high
 R and C) and fast (ff, 1.98 V, 85 C, low R and C). The integrator core is
 simulated as extracted from its drawn layout (capacitance only), and the other
 blocks as schematics (see "What runs on what"). The loads of the routes
 between the blocks come from the drawn top's extraction and are placed by the
-benches from `benches/routes.inc`. The worst corner is given, with the
-typical value beside it.
+benches from `benches/routes.inc`. The whole-circuit benches run the
+four-channel part on channel 0, so every row is measured through the
+multiplexer. The worst corner is given, with the typical value beside it.
 
 | row | limit | worst | at | typical |
 |---|---|---|---|---|
 | OTA DC gain over the used output range, widened by the comparator's offset | at least 60 dB | 63.0 dB | fast | 69.5 dB |
-| phase margin, integrating phase | at least 60 deg | 72.3 deg | fast | 73.9 deg |
-| phase margin, sampling phase | at least 45 deg | 50.0 deg | slow | 54.6 deg |
+| phase margin, integrating phase | at least 60 deg | 74.1 deg | fast | 75.7 deg |
+| phase margin, sampling phase | at least 45 deg | 54.3 deg | slow | 58.2 deg |
 | packet settling to 0.1% | at most 80 ns | 37.6 ns | slow | 36.1 ns |
 | comparator, 1 mV resolved (schematic) | at most 10 ns | 2.36 ns | slow | 0.77 ns |
-| DC linearity, five levels, code 0000 | at most 1% FS | 0.013% FS | slow | 0.008% FS |
+| DC linearity, five levels, code 0000 | at most 1% FS | 0.014% FS | slow | 0.001% FS |
 | full scale at typical, code 0000 | 5.82 to 6.18 uA | | | 6.09 uA |
 | input range, code 0000 | at least 5.1 uA | 5.27 uA | fast | 6.03 uA |
-| trimmed full scale, lowest (project row) | 5.22 to 5.38 uA | 5.25 uA | slow | 5.26 uA |
+| trimmed full scale, lowest (project row) | 5.22 to 5.38 uA | 5.24 uA | slow | 5.26 uA |
 | trimmed full scale, highest (project row) | 5.22 to 5.38 uA | 5.32 uA | fast | 5.26 uA |
 | trimmed input range (project row) | at least 5.1 uA | 5.18 uA | slow | 5.19 uA |
-| photodiode node, five mismatch samples | at most 20 mV | 7.27 mV | tt sample 2 | |
-| photodiode node, every corner (project row) | at most 20 mV | 8.13 mV | fast | 7.23 mV |
-| ones-density in the dark, five samples (project row) | at least 0.25% | 0.98% | tt sample 2 | |
-| ones-density in the dark, every corner (project row) | at least 0.25% | 0.96% | fast | 1.05% |
+| photodiode node, five mismatch samples | at most 20 mV | 9.94 mV | tt sample 3 | |
+| photodiode node, every corner (project row) | at most 20 mV | 8.79 mV | fast | 7.86 mV |
+| ones-density in the dark, five samples (project row) | at least 0.25% | 0.81% | tt sample 3 | |
+| ones-density in the dark, every corner (project row) | at least 0.25% | 0.97% | fast | 1.07% |
 | ones-density in the dark, mean less 3 sigma of 30 samples (project row) | at least 0.25% | 0.54% | tt | |
 | analog supply current | at most 1.0 mA | | | 0.220 mA |
-| start-up after the supply ramp, bound over the states the ramp can leave | at most 100 us | 52.8 us | slow | 46.9 us |
+| start-up after the supply ramp, bound over the states the ramp can leave | at most 100 us | 51.6 us | slow | 46.6 us |
 | non-overlap gaps (project rows) | 2 to 6 ns | 2.28 to 4.56 ns | fast, slow | 2.93 to 3.01 ns |
 | early-phase order margin (project row) | at least 0.2 ns | 0.40 ns | fast | 0.52 ns |
 | phase and plate-A edges, 10 to 90% (project row) | at most 2 ns | 0.33 ns | slow | 0.28 ns |
@@ -140,19 +143,28 @@ typical value beside it.
 | input noise (stretch, estimate) | at most 0.5 nA rms | 0.092 nA | fast | 0.088 nA |
 | settling at 10 MHz (stretch) | at most 40 ns | 37.6 ns | slow | 36.1 ns |
 | SNDR, -3 dBFS tone, lowest over 5.22 to 5.38 uA and 64 phases (model) | at least 58 dB | 59.5 dB | fast | 59.5 dB |
-| model against transistors, five DC levels | at most 0.5% FS | 0.43% FS | fast | 0.07% FS |
+| model against transistors, five DC levels | at most 0.5% FS | 0.44% FS | fast | 0.08% FS |
 | decimator words that mismatch, unknown outputs after reset | 0 | 0 and 0 | | |
-| decimator setup slack, 5% derate | at least 0 | 137.2 ns | slow | |
-| decimator hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
-| decimator route violations | 0 | 0 | | |
+| readout (decimator and sequencer) setup slack, 5% derate | at least 0 | 8.31 ns | slow | |
+| readout hold slack, 5% derate | at least 0 | 0.11 ns | fast | |
+| readout route violations | 0 | 0 | | |
+| crosstalk of the idle channels at 5 uA (project row) | at most 0.01% FS | 0.0006% FS | fast | 0.0001% FS |
+| idle photodiode at 5 uA on its clamp (project row) | at most 20 mV | 0.72 mV | fast | 0.63 mV |
+| switch error, first kept word after 5 to 0.5 uA (project row, model) | at most 0.1% FS | 0.0096% FS | tt | 0.0096% FS |
+| switch sequence, model against transistors, M = 1 (project row) | at most 0.5% FS | | | 0.09% FS |
+| idle switches' leakage into the summing node (project row) | at most 1 nA | 0.0059 nA | fast | 0.0002 nA |
+| multiplexer's load on the summing node (project row) | at most 50 fF | 25.2 fF | slow | 23.8 fF |
+| switch edge after the clock edge (project rows) | 10 to 40 ns | 11.7 to 17.8 ns | fast, slow | 13.4 to 14.4 ns |
+| break before make (project row) | at least 0.2 ns | 0.44 ns | fast | 0.64 ns |
+| sequencer words that fail, unknown outputs after reset (project rows) | 0 | 0 and 0 (344 words) | | |
 
 The table follows the electrical characteristics of the datasheet, which gives
 every corner. The `trim` bench found 1000 at tt, 1110 at slow and 0000 at fast.
 The `model` bench, searching on the full scales that it predicts from
 `dac_settle`, found the same codes. Its predicted full scales at those codes
-were 5.261, 5.259 and 5.291 uA, against 5.257, 5.248 and 5.318 uA fitted to
+were 5.261, 5.259 and 5.291 uA, against 5.257, 5.246 and 5.319 uA fitted to
 the transistors' five levels, and its predicted pedestals 63.9, 69.5 and
-48.8 nA against 63.3, 69.5 and 49.9 nA. The decimator rows come from its
+48.8 nA against 65.1, 69.8 and 50.5 nA. The decimator rows come from its
 Icarus testbench and from the routed block timed at the slow and fast
 corners. signoff's own table labels these rows "met on the schematic",
 because the blocks other than the core stay schematic. The integrator in
@@ -233,7 +245,8 @@ coordinates. `make layout` writes each block's GDS and the top's into
 `signoff/` with one row on the block alone, simulated extracted (capacitance
 only), and passes Magic DRC, the kit's KLayout deck and netgen LVS. The figures
 below come from `.ci/run` in a clean clone of commit 9a7f27e with an empty
-HOME.
+HOME, and those of `inmux` and `cahlux4` from the clean-clone run of commit
+6595947.
 
 | block | size | area | wiring | matching | its own row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|
@@ -246,6 +259,8 @@ HOME.
 | | | | | | longest gap, at most 6 ns | 3.34 ns | 4.98 ns | 2.47 ns |
 | `dacdrive` | 88.5 x 16.0 um | 1419 um2 | 195 fF | both driver pairs alike | plate-A edge, at most 2 ns | 0.20 ns | 0.27 ns | 0.18 ns |
 | `cahlux` (top) | 249.0 x 324.0 um | 80676 um2 | 2274 fF | | conversion gain at tt, 5.82 to 6.18 uA | 6.094 uA | | |
+| `inmux` | 115.5 x 20.4 um | 2357 um2 | 314 fF | four series switches alike in one row with end dummies | on-resistance, at most 200 ohm | 128.2 ohm | 126.3 ohm | 125.8 ohm |
+| `cahlux4` (top) | 249.0 x 324.0 um | 80676 um2 | 2606 fF | | conversion gain of channel 0 at tt, 5.82 to 6.18 uA | 6.094 uA | | |
 
 The bias units are drawn as two 10 um fingers for their common-centroid row,
 and the schematic says the same. That finger width bins apart from the OTA
@@ -326,6 +341,75 @@ commit 7283be1, where the bench ran two runs of 122 cycles side by side:
 | core and leaves extracted | 0.450 CPU-s a cycle | 0.499 CPU-s a cycle |
 | top extracted flat | 0.418 CPU-s a cycle | 0.492 CPU-s a cycle |
 
+## Four-channel front end
+
+`cahlux4` places the input multiplexer `inmux` in front of the summing node of
+an unchanged `cahlux`. Each channel has one NMOS series switch from its
+photodiode to the summing node and an NMOS clamp from the photodiode to
+ground. The selected channel has its switch closed and its clamp open, and
+every idle channel the reverse, so every photodiode stays at 0 V: the
+selected one on the virtual ground and the idle ones on their clamps, which
+carry their photocurrent to ground. With `ch` at 00 `cahlux4` is the
+single-channel part on `pd0`, and every whole-circuit bench runs it that way,
+so every row of the specification is measured through the multiplexer.
+
+`ch` is retimed by a latch a bit that opens 10 to 40 ns after the rising clock
+edge, on `clk` delayed by two long-channel inverters, so that the switches
+move inside phase 1 after plate B has left the summing node. A weak keeper
+holds each latch while it is closed. Cross-coupled gates open the old series
+switch before its clamp closes and the new clamp before its series switch
+closes, so two series switches never conduct together.
+
+| port | direction | function |
+|---|---|---|
+| `avdd`, `dvdd`, `vss`, `clk`, `vref`, `ibias`, `bs`, `trim[3:0]` | | as `cahlux` |
+| `pd0` to `pd3` | analog | photodiode cathodes, anodes on the substrate |
+| `ch[1:0]` | input | channel number on `dvdd`, from the sequencer or static |
+
+The sequencer, `rtl/sequencer.sv`, sits beside the decimator in
+`rtl/readout.sv`. It moves `ch` at a word boundary every 1 + M words (M from 1
+to 8), drops the first word after each switch, whose 255-decision kernel holds
+two channels, and tags each kept word with its channel. A fixed mode holds one
+channel. Reset, a change of mode and a change of the fixed channel count as a
+switch. A channel gives M words a visit, so each channel's word rate is
+M x 39.06 / (4 (1 + M)) kS/s, 4.88 kS/s at M = 1 and 8.68 kS/s at M = 8.
+
+| readout port | direction | function |
+|---|---|---|
+| `clk`, `reset` | input | 5 MHz clock, synchronous active-high reset |
+| `bitstream` | input | `bs` of `cahlux4` |
+| `fixed`, `fixed_channel[1:0]` | input | hold one channel in place of the scan |
+| `visit_words[3:0]` | input | M, words kept a visit |
+| `ch[1:0]` | output | to `cahlux4`, moved on the edge of the old word's last decision |
+| `word[14:0]`, `valid`, `tag[1:0]` | output | kept word, its one-clock strobe and its channel |
+
+The drawn multiplexer is turned a quarter and placed inside the modulator's
+outline, between the summing-node trunk and the p1 riser, so `cahlux4` keeps
+the 249 by 324 um of `cahlux`. Its `sum` pin lies level with the modulator's
+summing-node pin and joins it by a 1.85 um met4 strap that crosses no other
+net. The clock reaches it from the modulator's `clk` pad along a track between
+the clock generator and channel A. `signoff/cahlux4.toml` extracts the whole
+flat, matches it against `cells/cahlux4.spice` (362 devices) and runs its row
+on channel 0 with no route estimates.
+
+![cahlux4 layout](doc/cahlux4_layout.png)
+
+The rows of the four-channel part are project rows of `signoff/cahlux.toml`
+and are in the results table above. The crosstalk has a run of its own in
+`modulator_dc`: channel 0 at 2.5 uA dark, with the three idle photodiodes at
+5 uA, and dark again, at reltol 1e-4, the lit level read against the mean of
+the dark ones. The switch error comes from the model with each corner's block
+parameters and the switch charge that the `inmux` bench measures (-0.44 fC at
+tt, -1.29 fC at slow, -0.15 fC at fast). The model bench runs one switch
+sequence on transistors at M = 1 and typical, four visits of 260 cycles side
+by side, and compares each channel's kept word with the model's.
+`make sequence` runs it at slow and fast and at M = 8 on all three corners.
+On transistors the switch error was at most 0.018% FS, and the model agreed
+within 0.28% FS at tt and slow but 0.53% FS at fast, where the model's full
+scale reads low (switch-sequence note in `doc/`, and `signoff/pending`).
+
+![switch sequence at M = 8](doc/sequence.png)
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -346,7 +430,7 @@ make test       # tests of the measurement code
 `make convert` builds the core's layout, then prints the ones-density of each
 level, counted with the residual integrator charge, and the best-fit full
 scale, range and linearity. The run is kept in `build/convert`. `make test`
-runs 210 tests and one listed miss: the ideal first-order loop under the
+runs 211 tests and one listed miss: the ideal first-order loop under the
 conditions of the column-level paper ("A Prototype CMOS Image Sensor with a
 Column-Level Modulation Architecture", section on the SQNR of the first-order
 1-bit modulator) averages 48.4 dB over 32 tone phases, 3.8 dB under the
@@ -396,49 +480,54 @@ list, and its own wall and CPU time.
 
 ## Benches and run time
 
-CI's cost is counted in whole-circuit cycles. The table gives the cycles that
-each whole-circuit bench simulates. `modulator_dc` runs its five levels as
-two, two and one level in three runs side by side. `power_up` runs its ramp
-run (101 cycles) and then its floor run (70) beside its proof run (133).
-`trim` runs 100 cycles a code (two levels of 10 settling and 40 counted
-cycles) at two or three codes, and the `model` bench 110 cycles for its five
-levels beside its comparator ramp and settling run. `sum_offset` runs the
-blocks of `dac_settle` for 8 cycles at a tighter tolerance. The command
-benches share six ngspice slots (`trim.ngspice_slot`), so that signoff's plain
-decks keep two of the eight cores.
+CI's cost is counted in whole-circuit cycles, each of the four-channel part
+on channel 0. The table gives the cycles that each whole-circuit bench
+simulates. `modulator_dc` runs its five levels as two, two and one level in
+three runs side by side, and its crosstalk run (three levels of 4 settling and
+20 counted cycles at reltol 1e-4) beside them. `power_up` runs its ramp run
+(101 cycles) and then its floor run (70) beside its proof run (133). `trim`
+runs 100 cycles a code (two levels of 10 settling and 40 counted cycles) at two
+or three codes, and the `model` bench 110 cycles for its five levels beside its
+comparator ramp and settling run, and at tt the four visits of the switch
+sequence (260 cycles each) beside all of it. `sum_offset` runs the blocks of
+`dac_settle` for 8 cycles at a tighter tolerance. The command benches share
+six ngspice slots (`trim.ngspice_slot`), so that signoff's plain decks keep two
+of the eight cores.
 
 | bench | cycles a run | runs | cycles in all | longest run |
 |---|---|---|---|---|
-| `modulator_dc` | 244, 244 and 122 side by side | 3 corners | 1830 | 287 s (fast) |
-| `pd_bias` | 60 | 3 corners and 5 samples at tt | 480 | 53 s |
-| `power_up` | 171 beside 133 | 3 corners | 912 | 302 s (slow) |
-| `trim` | 200 to 300 | 3 corners | 600 in the run below, 900 at most | 163 s (tt) |
-| `model` | 110 | 3 corners | 330 | 321 s (slow) |
-| `top` (drawn top, flat) | 42 beside 42 | tt | 84 | 74 s (commit 336940b) |
-| whole circuit | | | 4236, 4396 in the run below | |
-| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 12 s |
+| `modulator_dc` | 244, 244, 122 and 72 side by side | 3 corners | 2046 | 549 s (slow) |
+| `pd_bias` | 60 | 3 corners and 5 samples at tt | 480 | 75 s |
+| `power_up` | 171 beside 133 | 3 corners | 912 | 444 s (slow) |
+| `trim` | 200 to 300 | 3 corners | 600 to 900 | 390 s (tt) |
+| `model` | 110, and 4 x 260 at tt | 3 corners | 1370 | 696 s (tt) |
+| `top` (drawn top, flat) | 42 beside 42 | tt | 84 | 80 s |
+| `top4` (drawn four-channel top, flat) | 42 beside 42 | tt | 84 | 103 s |
+| whole circuit | | | 5576 to 5876 | |
+| `sum_offset` (blocks) | 8 | 30 samples at tt | 240 | 15 s |
 
 One run at a time (`make cycle-cost` on commit 7283be1, when the top's bench ran
-two runs of 122 cycles), a whole-circuit cycle
+two runs of 122 cycles and had no multiplexer), a whole-circuit cycle
 costs 0.365 CPU-s at tt and 0.450 CPU-s at slow with the leaves as schematics,
 0.450 and 0.499 CPU-s with every leaf extracted, and 0.418 and 0.492 CPU-s on
-the top extracted flat.
+the top extracted flat. The multiplexer adds about 40% to a cycle (design
+notes, four-channel front end).
 
-The longest runs come from `.ci/run` in a clean clone of commit 9a7f27e with an
+The longest runs come from `.ci/run` in a clean clone of commit 6595947 with an
 empty HOME, beside the other runs, and include the time that a command bench
-waited for an ngspice slot. That run took 570 s of wall time and 3885 s
-(64 CPU-minutes) of CPU on this 8-core machine, and ended SIGNOFF PASS for
-all eight configurations (the whole circuit, the core, the five leaves and the
-top). The leaves' and the top's configurations run beside the whole circuit.
-The budget is 30 minutes and 240 CPU-minutes on the slowest machine of this
-kind, with every bench under half of its 30-minute time-out, judged here at
-3.5 times a run. At 3.5 times, the CPU time (227 CPU-minutes) is met, but the
-wall time (33.3 minutes) and the longest bench (the `model` bench at slow,
-18.7 minutes) are not. The budget is listed in `signoff/pending`, with the
-three runs that tried to meet it in the CI-time note of the design notes.
-Before the leaves were drawn, clean-clone runs of one commit here took 552 to
-731 s and 61 to 80 CPU-minutes with the same figures, so runs of the same code
-spread by over 30%.
+waited for an ngspice slot. That run took 996 s of wall time and 6270 s
+(104 CPU-minutes) of CPU on this 8-core machine, and ended SIGNOFF PASS for
+all ten configurations (the whole circuit, the core, the six leaves and the
+two tops), which run side by side. The budget is 30 minutes and 240
+CPU-minutes on the slowest machine of this kind, with every bench under half
+of its 30-minute time-out, judged here at 3.5 times a run. At 3.5 times this
+run is 58 minutes and 364 CPU-minutes, and its longest bench (the `model`
+bench at tt) 40.6 minutes, over signoff's 30-minute time-out itself, so CI
+would fail on that machine. None of the three holds. Before the multiplexer
+went into the benches, the clean-clone run of commit 9a7f27e took 570 s, 64
+CPU-minutes and 321 s for its longest bench. The budget is listed in
+`signoff/pending`, with the runs that tried to meet it in the CI-time note of
+the design notes. Clean-clone runs of one commit here have spread by over 30%.
 
 The crossings of the supply, temperature and passive ranges are run outside CI
 by `make crossings`. Their figures are in the crossing-runs note in `doc/`,
