@@ -1,10 +1,10 @@
 .subckt inmux dvdd vss clk ch1 ch0 pd0 pd1 pd2 pd3 sum
 
 * SELECT CLOCK DELAY
-* The retiming latches open on the rising clock edge late, so that the switches move well inside
-* phase 1 (17 to 30 ns after the edge, fast to slow, extracted), after plate B has left the
-* summing node. Two self-loaded long-channel
-* inverters make the delay, since their current falls as 1/L while the next gate grows as L.
+* The retiming latches open on the rising clock edge late, so that the switches move well
+* inside phase 1 (16 to 28 ns after the edge, fast to slow, extracted), after plate B has left
+* the summing node. Two self-loaded long-channel inverters make the delay, since their
+* current falls as 1/L while the next gate grows as L.
 * At the slow corner the higher mobility in the cold offsets the low supply, which keeps the
 * spread over the corners to a factor of two.
 XMdelay1n delay1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 uA into the next stage's 40 fF of gate, the falling half of the delay

@@ -474,7 +474,10 @@ CI time
   is 58 minutes, 364 CPU-minutes and 40.6 minutes for one bench, so no part
   of the budget holds and the longest bench would pass signoff's 30-minute
   time-out on the slowest machine. The whole-circuit cycles went from about
-  4400 to about 5600, and each costs about 40% more.
+  4400 to about 5600, and each costs about 40% more. A clean clone of commit
+  67bc70b, whose circuits and benches are those of 6595947, took 973 s and
+  106 CPU-minutes, longest run ``modulator_dc`` at tt, 719 s, with the same
+  row figures.
 
 Drawn routes
 ------------
