@@ -4,14 +4,13 @@ transistors, and the channel switch sequence."""
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from cahlux import screen, sequence, spectrum, trim
+from cahlux import icarus, screen, sequence, spectrum, trim
 from cahlux.residual import fit_transfer
 from cahlux.records import RecordError, read_waveforms, sample
 
@@ -151,28 +150,15 @@ def agreement(modelled, transistors, full_scale):
         raise ValueError("need one model and one transistor density at every level")
     if not np.all(np.isfinite(modelled)) or not np.all(np.isfinite(transistors)):
         raise ValueError("a density is not finite")
-    return (modelled - transistors) * full_scale / FULL_SCALE_INPUT * 100
+    return sequence.current_pct(modelled - transistors, full_scale)
 
 
 # MODEL IN ICARUS
 
 def simulate(folder, name, parameters, count, settle):
     """Compile the model and its testbench with these parameters, run it and read its bitstream."""
-    overrides = []
-    for key, value in parameters.items():
-        overrides += ["-P", f"cahlux_tb.{key}={screen.DIGITS.format(value)}"]
-    overrides += ["-P", f"cahlux_tb.COUNT={count}", "-P", f"cahlux_tb.SETTLE={settle}"]
-    binary = folder / f"{name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides
-                                 + [str(ROOT / "model" / "cahlux.sv"), str(ROOT / "model" / "cahlux_tb.sv")],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise RecordError(f"iverilog failed on {name}: {compile_run.stderr.strip()}")
-    record = folder / f"{name}.bits"
-    run = subprocess.run(["vvp", "-n", str(binary), f"+record={record}"], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise RecordError(f"vvp failed on {name}: {run.stdout.strip()} {run.stderr.strip()}")
-    return spectrum.read_bitstream(record, count)
+    return icarus.run(folder, name, "cahlux_tb", ("cahlux", "cahlux_tb"),
+                      dict(parameters, COUNT=count, SETTLE=settle), count)
 
 
 def tone_bits(folder, parameters, full_scale, phase, name):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,16 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from cahlux import screen, spectrum, trim
+from cahlux import icarus, trim
 from cahlux.records import RecordError, read_waveforms, sample
-
-ROOT = Path(__file__).resolve().parent.parent
+from cahlux.residual import FULL_SCALE_INPUT
 
 # SEQUENCE
 CHANNELS = 4
 CURRENTS = (5.0e-6, 0.5e-6, 3.5e-6, 1.5e-6)
 SWITCHED = 1                            # its visit switches from 5 uA to 0.5 uA
-FULL_SCALE_INPUT = 5e-6
 
 # DECIMATOR
 RATIO = 128
@@ -71,6 +68,11 @@ def word(decisions):
 
 def word_figures(value):
     return {"word": value, "fraction": value / FULL_CODE, "pct": 100 * value / FULL_CODE}
+
+
+def current_pct(density, full_scale):
+    """A ones-density, or a difference of two, as input current in % of 5 uA."""
+    return density * full_scale / FULL_SCALE_INPUT * 100
 
 
 def previous(channel):
@@ -217,21 +219,7 @@ def model_visit(folder, channel, parameters, lead=LEAD, currents=CURRENTS, words
                SWITCH=switch, COUNT=count)
     run.update({f"CURRENT{n}": current for n, current in enumerate(currents)})
 
-    overrides = []
-    for key, value in run.items():
-        overrides += ["-P", f"cahlux4_tb.{key}={screen.DIGITS.format(value)}"]
-    name = f"model_visit{channel}"
-    binary = Path(folder) / f"{name}.vvp"
-    sources = [str(ROOT / "model" / f"{module}.sv") for module in ("cahlux", "cahlux4", "cahlux4_tb")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides + sources,
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RecordError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
-    record = Path(folder) / f"{name}.bits"
-    result = subprocess.run(["vvp", "-n", str(binary), f"+record={record}"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RecordError(f"vvp failed on {name}: {result.stdout.strip()} {result.stderr.strip()}")
-    return spectrum.read_bitstream(record, count)
+    return icarus.run(folder, f"model_visit{channel}", "cahlux4_tb", ("cahlux", "cahlux4", "cahlux4_tb"), run, count)
 
 
 def model_words(folder, parameters, lead=LEAD, currents=CURRENTS, switched=SWITCHED, words=1):
@@ -260,19 +248,23 @@ def switch_error(decisions, full_scale, lead=LEAD, settled_words=SETTLED_WORDS):
     later = [kept_word(decisions, lead, n * RATIO)["word"] for n in range(SETTLED_SKIP, SETTLED_SKIP + settled_words)]
     settled = float(np.mean(later))
     first = kept_word(decisions, lead)["word"]
-    return (first - settled) / FULL_CODE * full_scale / FULL_SCALE_INPUT * 100, settled, later
+    return current_pct((first - settled) / FULL_CODE, full_scale), settled, later
 
 
 # COMPARISON
+
+def check_full_scale(full_scale):
+    if not np.isfinite(full_scale) or full_scale <= 0:
+        raise ValueError(f"full scale {full_scale} is not a positive current")
+
 
 def compare(transistors, modelled, full_scale):
     """Model less transistors, kept word by kept word, as input current in % of 5 uA."""
     if sorted(transistors) != sorted(modelled) or not transistors:
         raise ValueError("need one transistor and one model word for every channel")
-    if not np.isfinite(full_scale) or full_scale <= 0:
-        raise ValueError(f"full scale {full_scale} is not a positive current")
-    differences = {channel: (modelled[channel]["fraction"] - transistors[channel]["fraction"])
-                   * full_scale / FULL_SCALE_INPUT * 100 for channel in sorted(transistors)}
+    check_full_scale(full_scale)
+    differences = {channel: current_pct(modelled[channel]["fraction"] - transistors[channel]["fraction"], full_scale)
+                   for channel in sorted(transistors)}
     return {"difference_pct": differences,
             "sequence_agreement_pct": max(abs(value) for value in differences.values())}
 
@@ -281,12 +273,13 @@ def compare_kept(transistors, modelled, full_scale):
     """Model less transistors on every kept word of every visit, as input current in % of 5 uA."""
     if sorted(transistors) != sorted(modelled) or not transistors:
         raise ValueError("need the transistors' and the model's words for every channel")
+    check_full_scale(full_scale)
     differences = {}
     for channel in sorted(transistors):
         ours, theirs = transistors[channel]["kept"], modelled[channel]["kept"]
         if len(ours) != len(theirs):
             raise ValueError(f"channel {channel} keeps {len(ours)} words on transistors and {len(theirs)} on the model")
-        differences[channel] = [compare({0: a}, {0: b}, full_scale)["difference_pct"][0] for a, b in zip(ours, theirs)]
+        differences[channel] = [current_pct(b["fraction"] - a["fraction"], full_scale) for a, b in zip(ours, theirs)]
     worst = max(abs(value) for values in differences.values() for value in values)
     return {"difference_pct": differences, "sequence_agreement_pct": worst}
 

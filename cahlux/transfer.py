@@ -60,7 +60,7 @@ def measure(folder, run_levels=None):
 def crosstalk(record, idle_record):
     """Densities of the crosstalk run's three levels, the lit one less the mean of the dark
     ones in % of full scale, and the largest idle photodiode voltage of the lit level."""
-    time, waves = read_waveforms(record, ["out", "bs", "trim3", "trim2", "trim1", "trim0"])
+    time, waves = trim.read_run(record, CODE)
     plan = trim.schedule(CROSSTALK_CYCLES, CROSSTALK_LEVELS, CROSSTALK_SETTLE)
     densities = [fitted_density(time, waves["out"], waves["bs"], plan, level) for level in range(3)]
     lit = CROSSTALK_IDLE.index(IDLE_CURRENT)

@@ -205,15 +205,20 @@ def transfer(folder, code, count):
     return fit_code(run_levels(folder, code, count), code, count)
 
 
-def densities(record, code, count, levels=LEVELS, step=None, settle=SETTLE_CYCLES):
-    """Ones-density of every level, after checking the code that the run saw."""
+def read_run(record, code):
+    """Time and waves of a whole-circuit record, after checking the code that the run saw."""
     inputs = [f"trim{bit}" for bit in (3, 2, 1, 0)]
     time, waves = read_waveforms(record, ["out", "bs"] + inputs)
     half_supply = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     applied = sum(int(waves[f"trim{bit}"][-1] > half_supply) << bit for bit in range(4))
     if applied != code:
         raise RecordError(f"the run at code {code:04b} saw trim inputs {applied:04b}")
+    return time, waves
 
+
+def densities(record, code, count, levels=LEVELS, step=None, settle=SETTLE_CYCLES):
+    """Ones-density of every level, after checking the code that the run saw."""
+    time, waves = read_run(record, code)
     plan = schedule(count, levels, settle)
     plan["step_v"] = [step or float(os.environ.get("SIGNOFF_VREF", "1.0"))
                       * (BASE_FF + STEP_FF * weight(code)) / CINT_FF]
