@@ -42,6 +42,21 @@ Block diagram
             +----------+                                        decimator <--+--o word, valid
    trim[3:0] o---> dacdrive (retimed in phase 1)
 
+The four-channel part places the input multiplexer in front of the summing
+node, and the readout block steps its channel:
+
+::
+
+             +------------------------------------------------ cahlux4 --+
+    pd0 o----+---+                                                           |
+    pd1 o----+---+   +------------------+  sum   +----------+                |
+    pd2 o----+---+-->| inmux            |------->| cahlux   |----------------+--o bs ----+
+    pd3 o----+---+   | switches, clamps |  (pd)  |          |                |           |
+             |       +--------^---------+        +----^-----+                |           v
+             +----------------|-----------------------|----------------------+   readout: decimator
+                              | ch retimed    clk o---+                              and sequencer
+                   ch1 ch0 o--+<-------------------- ch ---------------------------------+--o word, valid, tag
+
 Pins
 ----
 
@@ -662,7 +677,9 @@ on transistors at typical and compared with the model word by word.
      - schematic
 
 Outside CI, ``make sequence`` ran the sequence at slow and fast and at M = 8
-(switch-sequence note). On transistors the first kept word after the switch
+(switch-sequence note), once, on the tree of commit 8af73f4, with the
+integrator core extracted and the other blocks as schematics. On transistors
+the first kept word after the switch
 sat within 0.018% FS of the channel's settled words at every corner. The model
 matched the transistors' words within 0.28% FS at tt and slow, and within
 0.53% FS at fast, where its full scale reads low.
@@ -670,7 +687,8 @@ matched the transistors' words within 0.28% FS at tt and slow, and within
 .. image:: sequence.png
 
 The readout (decimator and sequencer) goes through the flow as one block of
-123 flip-flops in a core of 105 by 105 um. Its worst setup slack is 8.31 ns at
+123 flip-flops (synthesis in the clean-clone run of commit dddedfa) in a core
+of 105 by 105 um. Its worst setup slack is 8.31 ns at
 slow and 9.35 ns at fast, on the path to ``ch``, which must settle within
 10 ns of the edge. Its worst hold slack is 0.49 ns at slow and 0.11 ns at fast.
 ``sequencer_sim`` runs the readout behind the four-channel model in Icarus and
@@ -681,7 +699,8 @@ It found no failure and no unknown output after reset.
 The drawn ``cahlux4`` keeps the 249 by 324 um of ``cahlux``: the multiplexer
 (115.5 by 20.4 um, turned a quarter) sits inside the modulator's outline
 beside the summing-node trunk. Extracted flat, it matches its schematic and
-gives a conversion gain of 6.094 uA on channel 0 at tt.
+gives a conversion gain of 6.094 uA on channel 0 at tt (``signoff run
+signoff/cahlux4.toml`` in the clean-clone run of 6595947).
 
 .. image:: cahlux4_layout.png
 

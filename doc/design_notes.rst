@@ -513,6 +513,10 @@ Drawn routes
 Four-channel front end
 ----------------------
 
+Unless a clean-clone commit is named, the figures below come from single
+bench runs (``signoff sim``) on the working tree of that step, with the
+integrator core extracted and the other blocks as schematics.
+
 - **Retiming flip-flops lost their state in the loop.** The first multiplexer
   retimed ``ch`` with a transmission-gate master-slave flip-flop a bit. On its
   own bench (20 ps steps) it held, but in the whole circuit (``modulator_dc``
@@ -560,3 +564,33 @@ Four-channel front end
   the rise comes from the devices alone and 40% from the time points around
   the delayed clock edges (the same deck with the multiplexer's clock tied low
   took 43 s).
+- **The integrator's configuration lost its loop-gain bench.** With the
+  multiplexer in ``ota_loop``, the clean-clone run of commit dddedfa failed
+  ``signoff/integrator.toml``: ngspice stopped on an unknown subcircuit
+  ``inmux``, because that configuration lists the integrator alone and
+  includes only the bias and comparator schematics. ``cells/inmux.spice`` is
+  now in its ``[spice]`` include, and the row read 69.5 dB at tt again.
+- **The first multiplexer cell held a subcircuit a channel.** LVS against one
+  block needs one ``.subckt``, so the channels were written out flat.
+- **The first multiplexer layout was 171 um long.** The flip-flops' NMOS and
+  PMOS risers could not share a column under a strict no-overlap rule. Risers
+  now share a column where the track order allows it, at most six nets deep,
+  and the slow inverters share islands, which gave 116 um.
+- **Drawn risers of one net failed m1.2 and via.2.** A PMOS and an NMOS riser
+  of the same net landed side by side on one track. The landings of a net are
+  merged before the vias are cut.
+- **The extracted switches moved late.** The drawn cell retimed at up to
+  45 ns at slow, against 30 ns on the schematic, from the wiring on the delay
+  inverters. Their gates went from 10 to 8 um (NMOS) and 4 to 3 um (PMOS), and
+  the extracted window is now 16 to 28 ns.
+- **Break before make was unbalanced.** The summing node floated 5 ns at slow
+  while the margin at fast was 0.45 to 0.8 ns. Only the rising edges of the
+  wait inverters are slow now, with PMOS gates of 0.75 and 3 um.
+- **Sequencer bench names.** Icarus refused ``pure`` and ``source`` as names,
+  which it takes as keywords, and the SDC's ``get_ports ch*`` would also have
+  caught an output named ``channel`` and held it to 10 ns. The names became
+  ``clean``, ``maker`` and ``tag``. The bench also counted one kind of failure
+  twice, and now clears its allowance after the first.
+- **A visit's first decision was a coin flip.** With the integrator output set
+  to 0.75 V the first edge found it on the threshold (0.7508 V at tt). The
+  visits start it at 0.65 V, on the transistors and the model alike.

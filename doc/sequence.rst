@@ -7,8 +7,8 @@ with ``make sequence`` (``sweeps/sequence.toml``) on the tree of commit
 8af73f4, once, outside CI. The cells and benches are those of the later
 commits up to the one that adds this note.
 
-Each visit is its own whole-circuit run on transistors, from the previous
-channel, with the four photodiodes at 5.0, 0.5, 3.5 and 1.5 uA (channels 0 to
+Each visit is its own whole-circuit run on transistors (the integrator core
+extracted, the other blocks as schematics), from the previous channel, with the four photodiodes at 5.0, 0.5, 3.5 and 1.5 uA (channels 0 to
 3). ``ch`` switches 2 ns after the edge of the old word's last decision, the
 decision after that edge belongs to no word, and the kept words' decisions
 follow. The same visits run on the four-channel model in Icarus, with the

@@ -360,6 +360,18 @@ holds each latch while it is closed. Cross-coupled gates open the old series
 switch before its clamp closes and the new clamp before its series switch
 closes, so two series switches never conduct together.
 
+```
+          +------------------------------------------------ cahlux4 --+
+ pd0 o----+---+                                                           |
+ pd1 o----+---+   +------------------+  sum   +----------+                |
+ pd2 o----+---+-->| inmux            |------->| cahlux   |----------------+--o bs ----+
+ pd3 o----+---+   | switches, clamps |  (pd)  |          |                |           |
+          |       +--------^---------+        +----^-----+                |           v
+          +----------------|-----------------------|----------------------+   readout: decimator
+                           | ch retimed    clk o---+                              and sequencer
+                ch1 ch0 o--+<-------------------- ch ---------------------------------+--o word, valid, tag
+```
+
 | port | direction | function |
 |---|---|---|
 | `avdd`, `dvdd`, `vss`, `clk`, `vref`, `ibias`, `bs`, `trim[3:0]` | | as `cahlux` |
@@ -390,7 +402,8 @@ summing-node pin and joins it by a 1.85 um met4 strap that crosses no other
 net. The clock reaches it from the modulator's `clk` pad along a track between
 the clock generator and channel A. `signoff/cahlux4.toml` extracts the whole
 flat, matches it against `cells/cahlux4.spice` (362 devices) and runs its row
-on channel 0 with no route estimates.
+on channel 0 with no route estimates (6.094 uA at tt, extracted, in the
+clean-clone run of 6595947).
 
 ![cahlux4 layout](doc/cahlux4_layout.png)
 
@@ -399,12 +412,15 @@ and are in the results table above. The crosstalk has a run of its own in
 `modulator_dc`: channel 0 at 2.5 uA dark, with the three idle photodiodes at
 5 uA, and dark again, at reltol 1e-4, the lit level read against the mean of
 the dark ones. The switch error comes from the model with each corner's block
-parameters and the switch charge that the `inmux` bench measures (-0.44 fC at
-tt, -1.29 fC at slow, -0.15 fC at fast). The model bench runs one switch
+parameters and the switch charge that the `inmux` bench measures on the
+schematic (-0.44 fC at tt, -1.29 fC at slow, -0.15 fC at fast, in the
+clean-clone run of 6595947). The model bench runs one switch
 sequence on transistors at M = 1 and typical, four visits of 260 cycles side
 by side, and compares each channel's kept word with the model's.
 `make sequence` runs it at slow and fast and at M = 8 on all three corners.
-On transistors the switch error was at most 0.018% FS, and the model agreed
+In its one run, on the tree of commit 8af73f4 with the integrator core
+extracted and the other blocks as schematics, the switch error on transistors
+was at most 0.018% FS, and the model agreed
 within 0.28% FS at tt and slow but 0.53% FS at fast, where the model's full
 scale reads low (switch-sequence note in `doc/`, and `signoff/pending`).
 
