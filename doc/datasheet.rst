@@ -447,9 +447,11 @@ Spectrum
 
 .. image:: spectrum.png
 
-The plot is the model at tt at its code (1001), its predicted full scale of
-5.351 uA and the first tone phase (60.5 dB). The row takes the lowest point of
-the window, 58.9 dB at 5.344 uA.
+The plot is the model at tt at its code, 1000, its predicted full scale of
+5.261 uA and the first tone phase (61.3 dB), drawn by
+``tools/plot_spectrum.py`` from a run of the ``model`` bench alone at tt
+(``signoff sim signoff/cahlux.toml model --corner tt``) on the tree of commit
+a5c81ae.
 
 The real-number model (``model/cahlux.sv``) runs in Icarus with the block
 parameters of its corner: the leak from the OTA gain in the loop, the

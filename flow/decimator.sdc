@@ -12,7 +12,11 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # PORT BUDGETS
-# The bitstream leaves the modulator's latch 1 to 10 ns after the clock edge.
+# The bitstream's 100 ns is a budget, not a measured delay. The comparator
+# decides in phase 1, and the DAC driver takes the same decision from the latch
+# when phase 2 starts, a non-overlap gap after the clock's falling edge. So bs,
+# the latch's buffered output, settles within about half a period of the rising
+# edge in a working loop, and the budget is that half period.
 # The reset and the sequencer's settings come from the microcontroller, which
 # also samples word, valid and tag.
 # ch feeds the multiplexer's retiming flip-flops, whose clock is clk delayed by
@@ -23,7 +27,7 @@ set outside [at_mean_arrival clk]
 set settings [get_ports {reset fixed fixed_channel* visit_words*}]
 set results [get_ports {word* valid tag*}]
 
-set_input_delay {*}$outside -max 10 [get_ports bitstream]
+set_input_delay {*}$outside -max 100 [get_ports bitstream]
 set_input_delay {*}$outside -min 1 [get_ports bitstream]
 
 set_input_delay {*}$outside -max 60 $settings
